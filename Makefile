@@ -3,14 +3,25 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all test measure-tests signoff typical clean
+PYTHON = build/venv/bin/python
 
-all: build/sequencer.spice
+.PHONY: all venv test measure-tests signoff typical clean
+
+all: build/sequencer.spice venv
+
+venv: build/venv/.installed
+
+# The system python3 refuses pip outside a virtual environment, so the project's
+# packages live in a venv of its own.
+build/venv/.installed: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include rtl/sequencer.mk
 
-measure-tests:
-	python3 -m pytest -q tests
+measure-tests: venv
+	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/lna.toml

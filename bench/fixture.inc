@@ -1,10 +1,15 @@
 * element, bond wires, pads and loads shared by the frontend and lna benches
 
-* supply, and the bench bias current from a supply of its own
+* supply
 Vdd vdd 0 {vdd}
+
+* bench bias current, a kit PMOS mirror output on a supply of its own
+* The probe source carries the pin current alone, without the reference branch.
 Vdd_bias vdd_bias 0 {vdd}
-Ibias vdd_bias ibias 1u
-Rbias_src vdd_bias ibias 100Meg
+Iref_bias bias_ref 0 1u
+XMbias_ref bias_ref bias_ref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=2
+XMbias_out bias_out bias_ref vdd_bias vdd_bias sg13_lv_pmos w=4u l=2u ng=2
+Vbias_pin bias_out ibias 0
 
 * element behind its source, bond wire and pad
 * The bond carries 0.5 Ohm, a 25 um gold wire's skin-effect resistance near the 16 GHz

@@ -6,12 +6,12 @@ function bench: whole channel from enable, 7 MHz gain after ready, and power
 .include $ROOT/build/sequencer.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/bench/fixture.inc
+.param t_en=0.5u
 .include $ROOT/bench/lna_inputs.inc
 
-* Trapezoidal integration and looser absolute tolerances for the whole channel. With gear,
-* three of four corners stopped on "timestep too small" at clock edges. These figures sit
-* far above 100 pA and 10 uV.
-.options method=trap abstol=1e-10 vntol=1e-5
+* Gear integration with a tighter relative tolerance, because the defaults stop on
+* "timestep too small" at clock edges of the whole channel.
+.options method=gear reltol=1e-4
 
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 
@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(in) v(outp) v(outn) v(ready) v(xdut.shunt) i(Vdd) i(Vdd_bias) v(vdd)
+save v(in) v(outp) v(outn) v(ready) v(xdut.shunt) i(Vdd) i(Vbias_pin) i(Vclk_pin) v(vdd)
 alter @Vsig[sin] = [ 0 2.2m 7e6 $&t_tone ]
 tran $&t_grid $&t_stop 0 $&t_max
 
@@ -36,11 +36,16 @@ meas tran ready_at when v(ready)=0.6 rise=1
 let ready_us = 1e6*ready_at
 echo "ready_us = $&ready_us"
 
-* power in the receive window, supply and bias current
-let supply_power = -v(vdd)*(i(Vdd) + i(Vdd_bias))
+* power in the receive window: supply, bias pin, and the charge that the clock pin draws
+let clock_charging = (i(Vclk_pin) + abs(i(Vclk_pin)))/2
+let supply_power = v(vdd)*(-i(Vdd) + i(Vbias_pin) + clock_charging)
+let clock_power = v(vdd)*clock_charging
 meas tran power_w avg supply_power from=$&t_tone to=$&t_stop
+meas tran clock_w avg clock_power from=$&t_tone to=$&t_stop
 let power_uw = 1e6*power_w
+let clock_uw = 1e6*clock_w
 echo "power_uw = $&power_uw"
+echo "clock_uw = $&clock_uw"
 
 * shunt line across the gain_lo pulse
 meas tran shunt_max max v(xdut.shunt) from=3.25u to=$&t_stop

@@ -1,5 +1,5 @@
-* lna logic inputs: 50 MHz clock, rst_n and en, and buffers for the gain_lo source that each deck sets
-.param t_en=0.5u t_edge=0.5n
+* lna logic inputs: 50 MHz clock, rst_n and en from t_en, and buffers for the gain_lo source that each deck sets
+.param t_edge=0.5n
 
 * the bench drivers have a supply of their own, so that vdd carries the macro alone
 Vdd_drive vdd_drive 0 {vdd}
@@ -18,7 +18,10 @@ Cwire_rst_n rst_n_in 0 10f
 Cwire_en en_in 0 10f
 Cwire_gain_lo gain_lo_in 0 10f
 
-Xbuf_clk clk clk_in vdd_drive 0 sg13g2_buf_1
+Xbuf_clk clk_drive clk_in vdd_drive 0 sg13g2_buf_1
+
+* clock pin current, for the charge that the pin draws from its driver
+Vclk_pin clk_drive clk 0
 Xbuf_rst_n rst_n rst_n_in vdd_drive 0 sg13g2_buf_1
 Xbuf_en en en_in vdd_drive 0 sg13g2_buf_1
 Xbuf_gain_lo gain_lo gain_lo_in vdd_drive 0 sg13g2_buf_1

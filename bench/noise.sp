@@ -22,6 +22,7 @@ alter Vhold_b dc = $&gb_wake
 
 * receive state, highest gain, switches open
 op
+.include $ROOT/bench/element_290k.inc
 delete all
 noise v(outp,outn) Vsig lin 1 7e6 7e6 1
 setplot noise1

@@ -1,31 +1,35 @@
-sleep bench: supply current with bias_en low
+sleep bench: whole-channel current in sleep with the clock running
 .param gain_lo=0
 .include $ROOT/spice/transconductor.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/frontend.spice
+.include $ROOT/build/sequencer.spice
+.include $ROOT/spice/lna.spice
 .include $ROOT/bench/fixture.inc
+.param t_en=1
+.include $ROOT/bench/lna_inputs.inc
 
-* sleep levels, through kit buffers
-Vbias_en_src bias_en_src 0 0
-Rbias_en_src bias_en_src bias_en_in 1k
-Vrst_src rst_src 0 {vdd}
-Vshunt_src shunt_src 0 {vdd}
-Rrst_src rst_src rst_in 1k
-Rshunt_src shunt_src shunt_in 1k
-Xbuf_bias_en bias_en bias_en_in vdd 0 sg13g2_buf_1
-Xbuf_rst rst rst_in vdd 0 sg13g2_buf_1
-Xbuf_shunt shunt shunt_in vdd 0 sg13g2_buf_1
+.options method=gear reltol=1e-4
 
-* the buffers draw from their own supply, so that vdd carries the macro alone
-Xdut in ref outp outn ibias bias_en rst shunt vdd_macro 0 frontend
-Vdd_macro vdd_macro 0 {vdd}
+Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
+Vgain_lo_src gain_lo_src 0 0
 
 .control
 set num_threads=1
-save i(Vdd_macro)
-tran 10n 5u
-meas tran sleep_current avg i(Vdd_macro) from=3u to=5u
-let current_na = -1e9*sleep_current
+save i(Vdd) i(Vbias_pin) i(Vclk_pin) v(vdd)
+tran 0.2n 1.6u 0 1n
+
+* supply, bias pin and the charge that the clock pin draws, over 20 clock periods
+let clock_charging = (i(Vclk_pin) + abs(i(Vclk_pin)))/2
+let channel_current = -i(Vdd) + i(Vbias_pin) + clock_charging
+meas tran sleep_current avg channel_current from=1.2u to=1.6u
+meas tran clock_current avg clock_charging from=1.2u to=1.6u
+meas tran pin_current avg i(Vbias_pin) from=1.2u to=1.6u
+let current_na = 1e9*sleep_current
+let clock_na = 1e9*clock_current
+let bias_pin_na = 1e9*pin_current
 echo "current_na = $&current_na"
+echo "clock_na = $&clock_na"
+echo "bias_pin_na = $&bias_pin_na"
 .endc
 .end

@@ -6,11 +6,12 @@ wake bench: enable to reset release with the outputs settled, whole channel
 .include $ROOT/build/sequencer.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/bench/fixture.inc
+.param t_en=0.5u
 .include $ROOT/bench/lna_inputs.inc
 
-* Looser absolute tolerances for the whole channel. With the defaults, runs stopped on
-* "timestep too small" at clock edges. These figures sit far above 100 pA and 10 uV.
-.options abstol=1e-10 vntol=1e-5
+* Gear integration with a tighter relative tolerance, because the defaults stop on
+* "timestep too small" at clock edges of the whole channel.
+.options method=gear reltol=1e-4
 
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 Vgain_lo_src gain_lo_src 0 {gain_lo*vdd}

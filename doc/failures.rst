@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix now in the design. Figures are from schematic runs with ``signoff sim`` unless a line says otherwise.
+Each entry is a failure met while building the design, with its cause and the fix now in the design. Figures are from schematic runs with ``signoff sim`` unless a line says otherwise. The noise figures of the first cut below were read against the element at the die temperature. Against a 290 K source, as the noise figure is defined, the first cut reads 5.41 dB at tt and 6.11 dB at ss_hot.
 
 Gate level moved by the small-signal operating point
 -----------------------------------------------------
@@ -25,7 +25,7 @@ The noise figure misses the 5.5 dB row at ss_hot. Three attempts are recorded he
 
 #. M1 and I1 at 6 uA, It at 11 uA: 5.61 dB at tt. In weak inversion M1's noise current is about 2qI, so its input noise falls only with more current, and the M1 pair alone was 32% of the output noise.
 #. M1 and I1 at 8 uA: 5.35 dB at tt and 5.61 dB at ss_hot with a 24 um It, then 5.31 dB at tt and 5.57 dB at ss_hot once It was 11 fingers of the bias unit (44.2 uW at tt).
-#. I1's degeneration raised from 6.25 to 8.3 kOhm to quieten its noise current: 5.67 dB at ss_hot, worse, because I1's current fell with the bias unit ratio.
+#. I1's degeneration raised from 6.25 to 8.3 kOhm to quieten its noise current: 5.67 dB at ss_hot. This attempt measured the wrong thing. The bias unit's resistor was left at 50 kOhm, so I1's current fell along with the change and the run did not show what more degeneration alone would give.
 
 A wider M1 does not help, since at 8 uA it already runs at a gm/Id of 22.6, close to the weak-inversion limit, and its Miller capacitance would cost attenuation. The figure at ss_hot stays listed in ``signoff/pending`` with 5.57 dB.
 
@@ -69,4 +69,4 @@ Even with ``rshunt``, the next full run lost four of the twelve whole-channel ru
 Resistor body tied to vdd
 -------------------------
 
-The rppd degeneration of It and of the PMOS bias diode has its body terminal on vdd. The body of an rppd is the substrate, so it must be on vss. The error moves only the poly-to-substrate capacitance from one AC ground to the other, and it will be corrected with the drawn core, whose LVS would refuse it. A trial with the corrected body moved the whole-channel stops to other clock edges and was not taken further.
+The rppd degeneration of It and of the PMOS bias diode had its body terminal on vdd. The body of an rppd is the substrate, so it must be on vss. The error moved only the poly-to-substrate capacitance from one AC ground to the other. Both bodies are now on vss, as every other rppd is.

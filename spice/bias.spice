@@ -14,6 +14,6 @@ XMnb_pd ibias pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMmn pb ibias smn vss sg13_lv_nmos w=2u l=2u
 XRmn smn vss vss rppd w=0.5u l=96u
 XMdp pb pb sdp vdd sg13_lv_pmos w=2u l=1u
-XRdp vdd sdp vdd rppd w=0.5u l=115u
+XRdp vdd sdp vss rppd w=0.5u l=115u
 XMpb_pd pb bias_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends bias

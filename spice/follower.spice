@@ -2,7 +2,7 @@
 .subckt follower g t xd xg out pb nb pd vdd vss
 
 * It, 11 uA from 11 fingers of the bias unit: M1 8 uA, M2 about 4 uA
-XRit vdd sit vdd rppd w=2u l=42u
+XRit vdd sit vss rppd w=2u l=42u
 XMit t pb sit vdd sg13_lv_pmos w=22u l=1u ng=11
 
 * M1, short and wide for low VSG and high gm, own well tied to t
