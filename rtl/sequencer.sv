@@ -1,10 +1,11 @@
 // Wake-up sequencer of one receive channel. After en rises and has passed a
 // two-flop synchronizer, the channel steps from SLEEP through NB cycles of BIAS
 // and NR cycles of RESET into READY, and en low or rst_n low returns it to SLEEP
-// at once. Only the synchronizer runs on the free clock, and the rest runs on a
-// kit clock gate that is open in BIAS and RESET and for the edge that leaves SLEEP.
-// The shunt takes the gain setting NS clocks before rst falls and keeps it
-// through READY.
+// at once. The free clock meets one static gate, which holds it while en is low
+// or ready is high, and behind it two kit clock gates: the synchronizer's, open
+// in SLEEP, and the state clock's, open in BIAS and RESET and for the edge that
+// leaves SLEEP. The shunt takes the gain setting NS clocks before rst falls and
+// keeps it through READY.
 module sequencer #(
     parameter int NB = 25,
     parameter int NR = 100,
@@ -29,9 +30,9 @@ module sequencer #(
     READY = 2'b10
   } state_t;
 
-  logic arst_n;
+  logic arst_n, en_n;
   logic en_meta, en_sync;
-  logic gate_on, gclk;
+  logic active_clk, sync_on, sync_clk, gate_on, gclk;
   logic gain_meta, gain_sync;
   state_t state, state_next;
   logic [CW-1:0] count, count_next;
@@ -43,12 +44,37 @@ module sequencer #(
   end
 
   assign arst_n = rst_n & en;
+  assign en_n = ~en;
+
+  // Clock hold
+  // active_clk is held high while ready is high or en is low, so the clock pin
+  // then drives this one gate and nothing behind it moves. ready rises just
+  // after a rising edge, while clk is still high, and falls only with the
+  // clear, and en rising can only pull active_clk low, so no short pulse
+  // reaches the clock gates. en falling can raise active_clk while clk is low,
+  // but that edge comes with the clear, which holds every flop. clk is on pin C,
+  // which draws the least charge from the pin.
+  sg13g2_or3_1 clock_hold (
+      .X(active_clk),
+      .A(ready),
+      .B(en_n),
+      .C(clk)
+  );
+
+  // Synchronizer clock gate
+  assign sync_on = state == SLEEP;
+
+  sg13g2_lgcp_1 sync_gate (
+      .GCLK(sync_clk),
+      .CLK (active_clk),
+      .GATE(sync_on)
+  );
 
   // en synchronizer
   // We clear it with en as well as rst_n. An en low pulse shorter than two
   // clocks would otherwise leave en_sync high while the state flops come out
   // of reset, and the gated clock would then run without a synchronized wake.
-  always_ff @(posedge clk or negedge arst_n) begin
+  always_ff @(posedge sync_clk or negedge arst_n) begin
     if (!arst_n) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
@@ -58,12 +84,12 @@ module sequencer #(
     end
   end
 
-  // Clock gate
+  // State clock gate
   assign gate_on = (state == BIAS) || (state == RESET) || (state == SLEEP && en_sync);
 
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gclk),
-      .CLK (clk),
+      .CLK (active_clk),
       .GATE(gate_on)
   );
 

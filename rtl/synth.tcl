@@ -6,8 +6,8 @@ set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set work build/sequencer
 
 # Small cell set
-# sg13g2_lgcp_1 is dont_use in the Liberty, and it enters only through its
-# instance in the RTL.
+# The clock path (sg13g2_or3_1 and two sg13g2_lgcp_1, which the Liberty marks
+# dont_use) enters only through its instances in the RTL, so abc never sees it.
 set allowed {
   sg13g2_inv_1 sg13g2_buf_1
   sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_and2_1 sg13g2_or2_1
@@ -54,6 +54,12 @@ opt_clean -purge
 yosys rename -enumerate -pattern n%
 check -assert
 select -assert-none sequencer/t:* sequencer/t:sg13g2_* %d
+
+# Clock pin load
+# The free clock must meet the clock hold gate and nothing else, because every
+# other load on the pin would draw current in READY and in SLEEP.
+select -assert-count 1 sequencer/w:clk %co1 sequencer/w:clk %d
+select -assert-count 1 sequencer/w:clk %co1 sequencer/t:sg13g2_or3_1 %i
 
 # Supplies
 set cells [split [tee -q -s result.string select -list sequencer/t:sg13g2_*] "\n"]
