@@ -27,6 +27,9 @@ module sequencer_tb;
   int failures = 0;
   int edges = 0;
   int gated_edges = 0;
+  int sync_edges = 0;
+  realtime clock_rise_at = -1.0;
+  realtime en_fall_at = -1.0;
   int seed = SEED;
   logic gain_latched = 1'b0;
   bit armed = 1'b0;
@@ -87,16 +90,53 @@ module sequencer_tb;
 
   always @(negedge en or negedge rst_n) edges = 0;
 
+  always @(negedge en) en_fall_at = $realtime;
+
   always @(posedge dut.gclk) gated_edges++;
+
+  // Internal clock edges
+  // A rising edge of either gated clock must come with a rising edge of clk, or
+  // with en falling, where the clear holds every flop. We sort each edge 1 ps
+  // later, once the bench has noted the clk edge of that time step.
+  task automatic sort_edge(string name, realtime at, bit is_sync);
+    #0.001;
+    if (at == clock_rise_at) begin
+      if (is_sync) sync_edges++;
+    end else if (at != en_fall_at && armed) begin
+      fail($sformatf("%s rose between clock edges, at edge %0d", name, edges));
+    end
+  endtask
+
+  always @(posedge dut.sync_clk) fork sort_edge("sync_clk", $realtime, 1'b1); join_none
+  always @(posedge dut.gclk) fork sort_edge("gclk", $realtime, 1'b0); join_none
+
+  // Quiet clocks
+  // In READY, and while en is low, no internal clock may move. The edge that
+  // enters READY and any move at the instant en falls are the exceptions.
+  task automatic check_quiet(string name, realtime at);
+    #0.001;
+    if (!armed) return;
+    if (en === 1'b0 && at != en_fall_at)
+      fail($sformatf("%s moved while en was low", name));
+    else if (en === 1'b1 && rst_n === 1'b1 && edges >= READY_START &&
+             !(edges == READY_START && at == clock_rise_at))
+      fail($sformatf("%s moved in READY, at edge %0d", name, edges));
+  endtask
+
+  always @(dut.active_clk) fork check_quiet("active_clk", $realtime); join_none
+  always @(dut.sync_clk) fork check_quiet("sync_clk", $realtime); join_none
+  always @(dut.gclk) fork check_quiet("gclk", $realtime); join_none
 
   always @(posedge clk) begin
     int gated_before;
-    bit gated_expected;
+    bit gated_expected, sync_expected;
 
+    clock_rise_at = $realtime;
     gated_before = gated_edges;
     edges = (rst_n && en) ? edges + 1 : 0;
     if (edges == LATCH_EDGE) gain_latched = gain_lo;
     gated_expected = edges >= WAKE && edges <= READY_START;
+    sync_expected = en && (!rst_n || edges <= WAKE);
     ->counted;
 
     #(PERIOD / 4);
@@ -105,7 +145,11 @@ module sequencer_tb;
       if ((gated_edges - gated_before) != int'(gated_expected))
         fail($sformatf("%0d gated clock edges at edge %0d, expected %0d",
                        gated_edges - gated_before, edges, gated_expected));
+      if (sync_edges != int'(sync_expected))
+        fail($sformatf("%0d synchronizer clock edges at edge %0d, expected %0d",
+                       sync_edges, edges, sync_expected));
     end
+    sync_edges = 0;
   end
 
   // Unknown outputs
