@@ -5,7 +5,7 @@ export PDK_ROOT
 
 PYTHON = build/venv/bin/python
 
-.PHONY: all venv test measure-tests signoff typical clean
+.PHONY: all venv test measure-tests signoff typical crossings clean
 
 all: build/sequencer.spice venv
 
@@ -30,6 +30,11 @@ test: all measure-tests signoff
 
 typical: all
 	signoff sim signoff/lna.toml function --corner tt
+
+# Run once outside CI; the table in doc/ records the last run.
+crossings: all
+	signoff sim signoff/crossings.toml ac noise thd reset loop --out build/signoff/crossings
+	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings.rst "make crossings (signoff sim signoff/crossings.toml)"
 
 clean:
 	rm -rf build spec

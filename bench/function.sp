@@ -6,7 +6,7 @@ function bench: whole channel from enable, 7 MHz gain after ready, and power
 .include $ROOT/build/sequencer.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/bench/fixture.inc
-.param t_en=0.5u
+.param t_en=0.2u
 .include $ROOT/bench/lna_inputs.inc
 
 * Gear integration with a tighter relative tolerance, because the defaults stop on
@@ -16,11 +16,11 @@ function bench: whole channel from enable, 7 MHz gain after ready, and power
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 
 * gain_lo pulse inside the window, which the latched setting must ignore
-Vgain_lo_src gain_lo_src 0 pwl(0 0 3.3u 0 {3.3u+t_edge} {vdd} 3.5u {vdd} {3.5u+t_edge} 0)
+Vgain_lo_src gain_lo_src 0 pwl(0 0 3.0u 0 {3.0u+t_edge} {vdd} 3.2u {vdd} {3.2u+t_edge} 0)
 
-* tone from 3.2 us, 3 settling and 10 measured periods
-.param t_tone=3.2u t_stop={t_tone+13/7e6}
-.csparam t_tone={t_tone} t_stop={t_stop} t_grid={1/(7e6*64)} t_max={1/(7e6*64*8)}
+* tone from 2.85 us, just after ready, then 3 settling and 10 measured periods
+.param t_tone=2.85u t_stop={t_tone+13/7e6}
+.csparam t_tone={t_tone} t_stop={t_stop} t_grid={1/(7e6*64)} t_max=1n
 
 .control
 set num_threads=1
@@ -48,8 +48,8 @@ echo "power_uw = $&power_uw"
 echo "clock_uw = $&clock_uw"
 
 * shunt line across the gain_lo pulse
-meas tran shunt_max max v(xdut.shunt) from=3.25u to=$&t_stop
-meas tran shunt_min min v(xdut.shunt) from=3.25u to=$&t_stop
+meas tran shunt_max max v(xdut.shunt) from=2.9u to=$&t_stop
+meas tran shunt_min min v(xdut.shunt) from=2.9u to=$&t_stop
 let shunt_swing_mv = 1000*(shunt_max - shunt_min)
 echo "shunt_swing_mv = $&shunt_swing_mv"
 

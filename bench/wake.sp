@@ -6,7 +6,7 @@ wake bench: enable to reset release with the outputs settled, whole channel
 .include $ROOT/build/sequencer.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/bench/fixture.inc
-.param t_en=0.5u
+.param t_en=0.2u
 .include $ROOT/bench/lna_inputs.inc
 
 * Gear integration with a tighter relative tolerance, because the defaults stop on
@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(en) v(xdut.rst) v(outp) v(outn)
-tran 1n 9u 0 2n
+tran 1n 8u 0 2n
 let rst = v(xdut.rst)
 wrdata wake.txt v(en) rst v(outp) v(outn)
 .endc

@@ -70,3 +70,42 @@ Resistor body tied to vdd
 -------------------------
 
 The rppd degeneration of It and of the PMOS bias diode had its body terminal on vdd. The body of an rppd is the substrate, so it must be on vss. The error moved only the poly-to-substrate capacitance from one AC ground to the other. Both bodies are now on vss, as every other rppd is.
+
+Revision 2: noise figure against a 290 K source
+-----------------------------------------------
+
+Referred to the element as a 290 K source, the first cut reads 6.11 dB at ss_hot. Revision 2 moves the power into M1 and I1 (10 uA each, M2 at 5 uA, mirror ratio 0.5) and quietens I1 with more degeneration. Each step below is a ``.noise`` run at 7 MHz on the schematic, with the gain and the headroom rows from the ac bench at the four corners.
+
+#. Re-split with a level-shifted reset point from a permanent 3 uA sink, with 150 mV of degeneration on both I1 and the sink: 4.66 dB at tt and 5.31 dB at ss_hot. The sink at the lower end of R_ls had 26 mV above saturation at tt before any signal, so it left saturation at the signal peak.
+#. The sink replaced by a resistor divider from x: the divider loaded x, and the gain fell by 2.3 dB to 19.4 dB at tt.
+#. The sink on a bias line of its own with 60 mV of degeneration: 5.46 dB at ss_hot, because the sink and its resistor added 82 nV²/Hz. R_ls in the reset path also raised the gate's settling time constant with Cs to 0.55 to 0.65 us at ss_cold. The gate was 13 to 36 mV short of its level when the shunt opened, and the reset bench read 8.4 mV of offset at ss_cold with no mismatch.
+#. M1 swept at 10 uA, the rest as in step 3 (ss_hot): 24u/0.3u 5.46 dB, 24u/0.2u 5.35 dB, 24u/0.15u 5.37 dB, 24u/0.13u 5.44 dB, 24u/0.4u 5.63 dB, 16u/0.2u 5.53 dB, 32u/0.2u 5.28 dB, 48u/0.2u 5.27 dB, 64u/0.2u 5.33 dB. The induced gate noise of M1 (about a quarter of its share) barely grew with width, and 32u/0.2u was kept.
+#. R from 5.7 to 5.0 kOhm: 5.00 dB at ss_hot, with the gain up by 0.9 dB and THD at -46.9 dBc or better.
+#. The level shift removed. The wider, shorter M1 lowers VSG1, and It's degeneration drops to 45 mV, so It keeps 26 mV at the signal peak at ss_cold without it. The reset then settles with a time constant of about 0.25 us, and the nominal offset fell to 0.3 mV. This gave 4.94 dB at ss_hot.
+
+The kept design reads 4.37 dB at tt and 5.00 dB at ss_hot (``signoff sim``, schematic).
+
+PMOS bias branch too slow at 0.25 uA
+------------------------------------
+
+With 0.25 uA in the PMOS diode, the pb line, which carries the gates of both It devices, had not settled 2 us after bias_en at ss_cold, so the reset started late and the outputs were still moving at release. The branch now carries 1 uA, and pb settles within about 0.6 us.
+
+It off by 11% at ff_hot
+-----------------------
+
+With Mmn at the 1 um length of the NMOS diode, its drain at pb (0.8 V at ff_hot, against the diode's 0.18 V) raised its current by 11% through DIBL. It, and with it M2's current (It less I1), came out high at ff_hot and low at ss_cold. Mmn is now 2 um long, and its current stays within 3% of the diode's at the four corners.
+
+Offset from small M2 and M3
+---------------------------
+
+With M2 at 2u/1u and M3 at 1u/1u, the 30-sample reset run at tt gave 37.2 mV at worst (sigma 14.8 mV). Their threshold mismatch reaches the output as a current error of M3, which the reset does not store. At 3u/2u and 1.5u/2u, with 5.2 and 10.4 kOhm of degeneration, the same run gives 17.3 mV at worst (sigma 4.9 mV), and the follower loop's unity-gain frequency falls from about 70 MHz to 27 to 38 MHz.
+
+I1 out of headroom at the crossings
+-----------------------------------
+
+With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. I1 now has 110 mV, which leaves 21.6 mV at the worst crossing (ff at 70 C and 1.08 V) and costs 0.05 dB of noise figure at ss_hot.
+
+Sequencer clock hold gate
+-------------------------
+
+A first version of the static gate ahead of the clock gates was an AND of clk, en and not-READY. When en rose in the clock's high phase it gave the synchronizer an early edge, and the sequencer bench failed 117 times. The gate is now an OR of clk, not-en and READY (sg13g2_or3_1), which holds the clock high, so en rising can only pull it low and the first edge after a wake is a real clock edge.
