@@ -9,8 +9,8 @@ loop bench: stability of the flipped-follower loop of half A
 .subckt frontend_open in ref outp outn ibias bias_en rst shunt xda xga vdd vss
 XATA in ga shunt vss attenuator
 XATB ref gb shunt vss attenuator
-XBIAS ibias bias_en pb pd vdd vss bias
-XGM ga gb xda xga xb xb outp outn pb ibias pd vdd vss transconductor
+XBIAS ibias bias_en pb nb pd vdd vss bias
+XGM ga gb xda xga xb xb outp outn pb nb pd vdd vss transconductor
 * switch A joins the gate to the x node on the M2 side of the break, so that the break cuts
 * both the follower loop and, in reset, the loop through the closed switch
 XSW ga xga gb xb rst vss switches

@@ -9,7 +9,7 @@ Cpad_plate pad vss 5f
 * shunt switch, R_on about 100 Ohm at ss_cold with shunt at vdd
 XMsh gate shunt plate vss sg13_lv_nmos w=16u l=0.13u ng=8
 * shunt cap for at least 21 dB of step at ff_hot
-XCs plate vss cap_cmim w=79u l=79u
+XCs plate vss cap_cmim w=82u l=82u
 * wire from gate to M1, estimated
 Cgate_wire gate vss 4f
 .ends attenuator

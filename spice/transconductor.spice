@@ -4,6 +4,6 @@
 XA ga ta xda xga ia pb nb pd vdd vss follower
 XB gb tb xdb xgb ib pb nb pd vdd vss follower
 
-* degeneration, 7.5 kOhm
-XR ta tb vss rppd w=2u l=57u
+* degeneration, 5.0 kOhm
+XR ta tb vss rppd w=2u l=38.5u
 .ends transconductor
