@@ -19,6 +19,7 @@ build/venv/.installed: requirements.txt
 	touch $@
 
 include rtl/sequencer.mk
+include layout/layout.mk
 
 measure-tests: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,22 @@
+# Core layout from the Magic script, with EXTBlock added to the GDS
+
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout: build/layout/core.gds build/layout/core.spice
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/core.tcl < /dev/null > magic.log 2>&1; \
+		test -s core.magic.gds || { tail -20 magic.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd input=build/layout/core.magic.gds -rd output=$@
+
+# The core's schematic with every subcircuit it uses, for LVS. It is made after the
+# GDS, whose rule empties the folder.
+build/layout/core.spice: spice/core.spice spice/transconductor.spice spice/follower.spice \
+		spice/switches.spice spice/loads.spice build/layout/core.gds
+	cat $(filter %.spice,$^) > $@
+
+layout-png: build/layout/core.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/core.png
