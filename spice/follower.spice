@@ -21,7 +21,4 @@ XRm3 s3 vss vss rppd w=1u l=40u
 * sleep clamp on x
 XMpd xd pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* estimated wiring
-Ct_wire t vss 3f
-Cx_wire xd vss 3f
 .ends follower

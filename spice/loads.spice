@@ -9,6 +9,4 @@ XRn1 vdd n1 vss rppd w=0.5u l=55u
 XRn2 n1 n2 vss rppd w=0.5u l=55u
 XRn3 n2 n3 vss rppd w=0.5u l=55u
 XRn4 n3 outn vss rppd w=0.5u l=55u
-Coutp_wire outp vss 2f
-Coutn_wire outn vss 2f
 .ends loads
