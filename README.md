@@ -64,13 +64,14 @@ Two behaviours differ from a first reading of the plan. gain_lo is sampled throu
 | `spice/` | one hand-written subcircuit a block: attenuator, follower, transconductor, switches, loads, bias, core, frontend and the top `lna` |
 | `rtl/` | the sequencer in SystemVerilog, its Yosys script and the kit port-order check |
 | `bench/` | ngspice decks, one a figure group, the sequencer's Icarus bench and the post-processing in `bench/post/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script that draws the core from the kit's device generators, the EXTBlock step and the picture script |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the post-processing, their cases, and the planted faults |
 | `doc/` | design notes, the design review table and the failure notes |
 
 ## Tools and set-up
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+The project needs ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, Magic and KLayout for the core's layout, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 The main job, the whole channel from enable at the typical corner with its gain and power printed:
 
@@ -81,3 +82,5 @@ The tests, as CI runs them (post-processing tests, then `signoff run signoff/lna
     make test
 
 `.ci/run` installs what these need and calls `make test`.
+
+The drawn core has its own configuration. `make layout` builds `build/layout/core.gds` from `layout/core.tcl`, and `signoff run signoff/core.toml` judges its DRC, LVS and extraction and the gain row on the extracted core. `make layout-png` redraws `doc/core.png`.
