@@ -7,7 +7,7 @@ PYTHON = build/venv/bin/python
 
 .PHONY: all venv test measure-tests signoff typical crossings clean
 
-all: build/sequencer.spice venv
+all: build/sequencer.spice layout venv
 
 venv: build/venv/.installed
 
@@ -25,6 +25,7 @@ measure-tests: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/core.toml
 	signoff run signoff/lna.toml
 
 test: all measure-tests signoff
@@ -32,10 +33,13 @@ test: all measure-tests signoff
 typical: all
 	signoff sim signoff/lna.toml function --corner tt
 
-# Run once outside CI; the table in doc/ records the last run.
+# Run once outside CI. The table in doc/ records the last run, missed rows too, and the
+# target then fails if the run did.
 crossings: all
-	signoff sim signoff/crossings.toml ac noise thd reset loop --out build/signoff/crossings
-	$(PYTHON) doc/crossings.py build/signoff/crossings/spec/values.csv doc/crossings.rst "make crossings (signoff sim signoff/crossings.toml)"
+	status=0; signoff sim bench/crossings.toml ac noise thd headroom reset loop \
+	  --out build/signoff/crossings || status=$$?; \
+	$(PYTHON) doc/crossings.py build/signoff/crossings/spec doc/crossings.rst \
+	  "make crossings (signoff sim bench/crossings.toml)" && exit $$status
 
 clean:
 	rm -rf build spec

@@ -11,7 +11,7 @@ Xdut in ref outp outn ibias bias_en rst shunt vdd 0 frontend
 .csparam t_rel={t_rel}
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(xdut.xcore.xb) v(xdut.xcore.xgm.ta) v(xdut.xcore.xgm.tb)
+save v(outp) v(outn) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(xdut.xcore.xb) v(xdut.xcore.ta) v(xdut.xcore.tb)
 let window_start = $&t_rel + 0.5u
 let window_end = $&t_rel + 120u
 let t_stop = window_end + 0.1u
@@ -20,8 +20,8 @@ tran 10n $&t_stop 0 50n
 * differential step over the window
 let vdiff = v(outp) - v(outn)
 let gate_cm = (v(xdut.ga) + v(xdut.gb))/2
-let vsd_m1a = v(xdut.xcore.xgm.ta) - v(xdut.xcore.xa)
-let vsd_m1b = v(xdut.xcore.xgm.tb) - v(xdut.xcore.xb)
+let vsd_m1a = v(xdut.xcore.ta) - v(xdut.xcore.xa)
+let vsd_m1b = v(xdut.xcore.tb) - v(xdut.xcore.xb)
 meas tran vdiff_start find vdiff at=$&window_start
 meas tran vdiff_end find vdiff at=$&window_end
 let drift_mv = 1000*abs(vdiff_end - vdiff_start)

@@ -9,10 +9,6 @@ function bench: whole channel from enable, 7 MHz gain after ready, and power
 .param t_en=0.2u
 .include $ROOT/bench/lna_inputs.inc
 
-* Gear integration with a tighter relative tolerance, because the defaults stop on
-* "timestep too small" at clock edges of the whole channel.
-.options method=gear reltol=1e-4
-
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 
 * gain_lo pulse inside the window, which the latched setting must ignore
@@ -33,8 +29,8 @@ tran $&t_grid $&t_stop 0 $&t_max
 
 * ready must have risen before the tone
 meas tran ready_at when v(ready)=0.6 rise=1
-let ready_us = 1e6*ready_at
-echo "ready_us = $&ready_us"
+let ready_time_us = 1e6*ready_at
+echo "ready_time_us = $&ready_time_us"
 
 * power in the receive window: supply, bias pin, and the charge that the clock pin draws
 let clock_charging = (i(Vclk_pin) + abs(i(Vclk_pin)))/2

@@ -25,3 +25,8 @@ Vclk_pin clk_drive clk 0
 Xbuf_rst_n rst_n rst_n_in vdd_drive 0 sg13g2_buf_1
 Xbuf_en en en_in vdd_drive 0 sg13g2_buf_1
 Xbuf_gain_lo gain_lo gain_lo_in vdd_drive 0 sg13g2_buf_1
+
+* whole-channel integration
+* Gear with reltol 3e-4: with 1e-3, two to four of six wake runs stopped on "timestep too
+* small" at clock edges, and 1e-4 doubles the run time.
+.options method=gear reltol=3e-4

@@ -10,11 +10,20 @@ loop bench: stability of the flipped-follower loop of half A
 XATA in ga shunt vss attenuator
 XATB ref gb shunt vss attenuator
 XBIAS ibias bias_en pb nb pd vdd vss bias
-XGM ga gb xda xga xb xb outp outn pb nb pd vdd vss transconductor
+XGM ga gb xda xga xb xb ta tb outp outn pb nb pd vdd vss transconductor
 * switch A joins the gate to the x node on the M2 side of the break, so that the break cuts
 * both the follower loop and, in reset, the loop through the closed switch
 XSW ga xga gb xb rst vss switches
 XRL outp outn vdd vss loads
+* the drawn core's wiring on x, t and the outputs, from its extraction, with x's split
+* across the break
+Cwire_xda xda vss 17f
+Cwire_xga xga vss 18f
+Cwire_xb xb vss 34f
+Cwire_ta ta vss 49f
+Cwire_tb tb vss 47f
+Cwire_outp outp vss 3f
+Cwire_outn outn vss 3f
 .ends frontend_open
 
 Xdut in ref outp outn ibias bias_en rst shunt xda xga vdd 0 frontend_open

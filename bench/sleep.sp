@@ -9,8 +9,6 @@ sleep bench: whole-channel current in sleep with the clock running
 .param t_en=1
 .include $ROOT/bench/lna_inputs.inc
 
-.options method=gear reltol=1e-4
-
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 Vgain_lo_src gain_lo_src 0 0
 

@@ -9,10 +9,6 @@ wake bench: enable to reset release with the outputs settled, whole channel
 .param t_en=0.2u
 .include $ROOT/bench/lna_inputs.inc
 
-* Gear integration with a tighter relative tolerance, because the defaults stop on
-* "timestep too small" at clock edges of the whole channel.
-.options method=gear reltol=1e-4
-
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 Vgain_lo_src gain_lo_src 0 {gain_lo*vdd}
 

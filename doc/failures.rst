@@ -109,3 +109,21 @@ Sequencer clock hold gate
 -------------------------
 
 A first version of the static gate ahead of the clock gates was an AND of clk, en and not-READY. When en rose in the clock's high phase it gave the synchronizer an early edge, and the sequencer bench failed 117 times. The gate is now an OR of clk, not-en and READY (sg13g2_or3_1), which holds the clock high, so en rising can only pull it low and the first edge after a wake is a real clock edge.
+
+Layout of the core
+------------------
+
+Each of these was met while the Magic script was brought to a clean DRC and LVS run (``signoff run signoff/core.toml``).
+
+- Metal1 across whole rows (M1.b, 214 errors): a sign error made the bridge from the dummy fingers to the tap ring span the full row. The sign is fixed.
+- Vias on gate lines too close (M1.b, M2.b): the 0.16 um gate lines had their via pads centred on them, too close to the contact columns and to the straps of the row above. The gate via stacks now grow upward, and the rows are spaced further apart.
+- Contact spacing (Cnt.b): where the mirror row's taps ran into the tap ring, the two contact strips merged. The taps now stop at the ring edge and join it by a Metal1 bridge.
+- Metal2 minimum area (M2.d): some load end pads were too small. One flagged pad was an s3 strap that missed its riser, which would have been an open. Straps are now drawn out to their risers, and the pads are larger.
+- LVS refused the resistors for lack of EXTBlock. The first EXTBlock covered only the resistor heads, but Magic writes the rppd body as PolyRes (128/0), not GatPoly, so the block now covers 128/0 and the heads.
+- Coupling between the halves: with the drain straps of both halves side by side, ta to tb coupling was 42 fF and xa to xb 27 fF, and the wiring on x and t differed by about 30% between the halves. Reordering the straps, turning them round every other row and moving the drain to the middle column brought this to 1.5 fF and 1.0 fF.
+- Loads drawn too short: the first loads came out 13.75 um long, because the size table divided each load's length by its count. The table now lists each resistor as bars and count.
+
+Probes that an extracted core does not keep
+-------------------------------------------
+
+Once the core was drawn, the ac and noise benches probed device parameters (``@n...[vdss]``) and noise sources inside the followers by their schematic names, and the ac and drift benches probed ``xgm.ta``. The extracted core is flat and keeps neither the device names nor that net's name, so those figures came out void. The transconductor now brings ta and tb out as ports, so they are nets of the core itself and keep their names in both views. The device-level figures moved to two benches of their own (``headroom`` and ``noise_parts``) that build the frontend from the core's blocks on the schematic, with the drawn core's extracted wiring on x, t and the outputs. The loop bench, which must break the loop inside the core, does the same.

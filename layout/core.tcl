@@ -5,16 +5,16 @@ set size {
     It   {w 1   l 1    fingers 58 rows 4}
     M1   {w 8   l 0.2  fingers 4}
     I1   {w 1   l 1    fingers 40 rows 4}
-    M2   {w 1.5 l 2    fingers 2}
-    M3   {w 1.5 l 2    fingers 1}
+    M2   {w 2.1 l 2.8  fingers 2}
+    M3   {w 2.1 l 2.8  fingers 1}
     Mpd  {w 0.5 l 0.13 fingers 1}
     Msw  {w 1   l 0.13 fingers 1}
     Rit  {w 2   l 23   bars 1}
-    Ri1  {w 2   l 96   bars 4}
+    Ri1  {w 2   l 76.9 bars 4}
     Rm2  {w 2   l 40   bars 2}
     Rm3  {w 1   l 40   bars 2}
     R    {w 2   l 38.5 bars 2}
-    RL   {w 0.5 l 55   bars 1 count 4}
+    RL   {w 0.5 l 58   bars 1 count 4}
 }
 proc size {device key} { dict get $::size $device $key }
 
