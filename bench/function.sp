@@ -14,8 +14,10 @@ Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 * gain_lo pulse inside the window, which the latched setting must ignore
 Vgain_lo_src gain_lo_src 0 pwl(0 0 3.0u 0 {3.0u+t_edge} {vdd} 3.2u {vdd} {3.2u+t_edge} 0)
 
-* tone from 2.85 us, just after ready, then 3 settling and 10 measured periods
-.param t_tone=2.85u t_stop={t_tone+13/7e6}
+* tone from 2.85 us, just after ready at 2.75 us, then one settling period and six measured
+* periods, which take in the gain_lo pulse. The slowest settling at the pad, the element's
+* 32 kOhm on about 0.6 pF, is 20 ns, a seventh of a period.
+.param t_tone=2.85u t_stop={t_tone+7/7e6}
 .csparam t_tone={t_tone} t_stop={t_stop} t_grid={1/(7e6*64)} t_max=1n
 
 .control
@@ -32,7 +34,8 @@ meas tran ready_at when v(ready)=0.6 rise=1
 let ready_time_us = 1e6*ready_at
 echo "ready_time_us = $&ready_time_us"
 
-* power in the receive window: supply, bias pin, and the charge that the clock pin draws
+* power in the receive window, over 50 clock periods: supply, bias pin, and the charge that
+* the clock pin draws
 let clock_charging = (i(Vclk_pin) + abs(i(Vclk_pin)))/2
 let supply_power = v(vdd)*(-i(Vdd) + i(Vbias_pin) + clock_charging)
 let clock_power = v(vdd)*clock_charging

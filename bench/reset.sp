@@ -12,9 +12,11 @@ Xdut in ref outp outn ibias bias_en rst shunt vdd 0 frontend
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 2n 5.2u
-let settle = $&t_rel + 2u
-let settle_end = $&t_rel + 2.5u
+* offset averaged 1.0 to 1.5 us after release, when the outputs have long settled
+let t_stop = $&t_rel + 1.5u
+tran 2n $&t_stop
+let settle = $&t_rel + 1u
+let settle_end = $&t_rel + 1.5u
 let vdiff = v(outp) - v(outn)
 meas tran offset_v avg vdiff from=$&settle to=$&settle_end
 let offset_mv = 1000*abs(offset_v)

@@ -103,7 +103,7 @@ With M2 at 2u/1u and M3 at 1u/1u, the 30-sample reset run at tt gave 37.2 mV at 
 I1 out of headroom at the crossings
 -----------------------------------
 
-With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. I1 now has 110 mV, which leaves 21.6 mV at the worst crossing (ff at 70 C and 1.08 V) and costs 0.05 dB of noise figure at ss_hot.
+With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. At 110 mV the worst crossing (ff at 70 C and 1.08 V) left 21.6 mV, at a cost of 0.05 dB of noise figure at ss_hot against 140 mV. A review then asked for more room at that crossing, and I1 now has 100 mV, which leaves CROSS_I1 mV there (``make crossings``, schematic). The noise cost of the last step from 110 to 100 mV was not run on its own; the noise rows of the full run include it.
 
 Sequencer clock hold gate
 -------------------------
@@ -127,3 +127,17 @@ Probes that an extracted core does not keep
 -------------------------------------------
 
 Once the core was drawn, the ac and noise benches probed device parameters (``@n...[vdss]``) and noise sources inside the followers by their schematic names, and the ac and drift benches probed ``xgm.ta``. The extracted core is flat and keeps neither the device names nor that net's name, so those figures came out void. The transconductor now brings ta and tb out as ports, so they are nets of the core itself and keep their names in both views. The device-level figures moved to two benches of their own (``headroom`` and ``noise_parts``) that build the frontend from the core's blocks on the schematic, with the drawn core's extracted wiring on x, t and the outputs. The loop bench, which must break the loop inside the core, does the same.
+
+Whole-channel runs too long for CI
+----------------------------------
+
+With the core extracted, the CI run of the full configuration took 2080 s on this machine's 8 cores. The eight wake runs (850 to 1090 s each) fill all eight cores, so the four function runs (660 to 780 s) only start as they finish, and the whole run lasts about the short benches, plus one wake run, plus one function run. A wake run at tt, timed with ``rusage``, took 17012 timepoints (480 s) up to ready and 14928 (354 s) over the 5 us hold after it, at about 28 ms a timepoint: the sequencer's 910 transistors are three quarters of the devices, and the extracted core, whose fingers come out one device each, adds 266 where the schematic has 30. Even an idle clock period costs about 59 timepoints, because the pulse source's four breakpoints a period each restart the integration at first order with a short step.
+
+What was tried:
+
+- A 50 MHz sine as the clock source, squared by the same kit buffer, took an idle period from 59 to 35 timepoints in the sleep deck. In the wake and function decks at the four corners, ten of the twelve runs stopped with "timestep too small" at bias_ref, bias_out, el or a bench buffer's inner node between 0.2 and 0.9 us, and the ff_hot function run that finished reported ready at 0.29 us and a gain of -3.7 dB, which no sequencer clocked at 50 MHz can give. The cause was not found, and the pulse source stays.
+- Pulse edges of 1 ns instead of 0.5 ns stopped a typical wake run at 0.90 us (node bias_out).
+- Without the 2 ns step limit, the wake run took more timepoints (35839 against 31940), not fewer.
+- trtol = 20 cut the time by about 31% but voided the ff_hot function run and a wake run; reltol = 1e-3 voided wake runs (the integration notes above).
+
+What was kept: the function deck measures six periods of its tone after one settling period (1 us, 50 clock periods) instead of ten after three (1.86 us), still from 0.1 us after ready; the wake deck stops 5.1 us after rst falls instead of 5.25 us; and the reset deck stops 1.5 us after release and averages the offset over its last 0.5 us instead of 2.0 to 2.5 us in a 5.2 us run. Over the 30 samples at tt the reset change moved no offset by more than 1.2 uV (worst 14.237 mV before, 14.236 mV after, ``signoff sim``). The function and wake changes move no time step before the new end, since both decks fix their step limit, so those runs are the same up to there.

@@ -1,44 +1,35 @@
 # cutwater-echo
 
-cutwater-echo is the receive low-noise amplifier of one channel of a 2-D ultrasound probe ASIC in IHP SG13G2, built as a hard macro so that thousands of channels can share one probe. It takes one 7 MHz piezoelectric element (450 fF parallel to 32 kOhm) through a capacitive attenuator into a transconductor linearized by flipped voltage followers, and delivers a differential voltage across two resistor loads at about 37 uA from 1.2 V.
+cutwater-echo is the receive low-noise amplifier of one channel of a 2-D ultrasound probe ASIC in IHP SG13G2, built as a hard macro so that thousands of channels can share one probe. It takes one 7 MHz piezoelectric element (450 fF parallel to 32 kOhm) through a capacitive attenuator into a transconductor linearized by flipped voltage followers, and delivers a differential voltage across two resistor loads at about 38 uA from 1.2 V.
 
 There is no continuous common-mode loop. During a short reset after wake-up, MOS switches tie each follower's x node to its own gate, so the gate capacitors store the operating point and the follower offset. The switches then stay open for the 120 us receive window. A small sequencer, clocked at 50 MHz, steps the channel from enable through bias-on and reset to ready.
 
 ```
-            bond 1 nH            +------------+   ga   +------------------------------+
- element --/\/\--+-- in ---------| attenuator |--------| follower A  (M1a M2a M3a)    |--> outp
- 450f||32k       |  100 fF       +------------+   |    |      ta --[ R deg ]-- tb     |     +-------+
-                                         shunt    +-sw-+ xa                        xb +-sw-+  | loads |
-                 +-- ref --------| attenuator |--------| follower B  (M1b M2b M3b)    |--> outn
-                                 +------------+   gb   +------------------------------+
-   ibias -->| bias |--> pb, nb (power-down by bias_en)         sw = reset switches (rst)
-   clk, rst_n, en, gain_lo -->| sequencer |--> bias_en, rst, shunt, ready
+            bond 1 nH            +------------+   ga   +-------------------------------+
+ element --/\/\--+-- in ---------| attenuator |--------| follower A  (It M1 I1 M2 M3)  |--> outp
+ 450f||32k       |  100 fF       +------------+   |    |      ta --[ R 5 kOhm ]-- tb   |     +-------+
+                                         shunt    +-sw-+ xa                         xb +-sw-+  | loads |
+                 +-- ref --------| attenuator |--------| follower B  (It M1 I1 M2 M3)  |--> outn
+                                 +------------+   gb   +-------------------------------+
+   ibias -->| bias |--> pb, nb (power-down by bias_en, input switch open in sleep)
+   clk, rst_n, en, gain_lo -->| sequencer |--> bias_en, rst, shunt, ready      sw = reset switches (rst)
 ```
+
+In each half the PMOS follower M1 (10 uA) is biased by the sink I1 at its drain x, and the NMOS M2 (5 uA), whose gate is x, takes whatever It (15 uA) leaves over. A gate signal moves t with it, the current that R then carries is absorbed by M2, and M3 copies half of it into the 120 kOhm load. The core (transconductor, reset switches and loads) is drawn, and its layout is shown below. The attenuators, the bias and the sequencer stay schematic and synthesized netlist.
+
+The noise figure is the standard one: the amplifier's output noise is referred to the element's 32 kOhm as a 290 K source, with every other device at the corner's temperature.
 
 ## Results
 
-All figures come from transistor-level ngspice runs of the schematic (no layout is extracted yet), at the four locked corners, in the CI run of `signoff run signoff/lna.toml` on this commit. The worst corner is named. Rows that are not met stand in `signoff/pending` with their reason.
+The figures come from the CI run of `signoff run signoff/lna.toml` on commit 771f449, at the four locked corners (tt; ss_cold at 1.08 V and 0 C; ss_hot at 1.08 V and 70 C; ff_hot at 1.32 V and 70 C), with the worst corner named. In that run every bench that instantiates the core simulates its extraction from the drawn layout, with the attenuators, the bias and the sequencer's cells from their netlists. The headroom rows and the loop bench build the frontend from the core's schematic blocks with the extracted wiring added, because they must probe devices inside the core or break its loop. signoff's own table labels every row of this configuration "on the schematic", since not every cell is drawn. The schematic column is from `signoff sim signoff/lna.toml --schematic` on the same commit, for the benches that are short enough to run that way.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Gain, 2 to 12 MHz, highest setting | at least 20 dB | 21.11 dB | ss_hot | met, schematic |
-| Gain step with gain_lo | at least 20 dB | 21.19 dB | ff_hot | met, schematic |
-| Input capacitance at 7 MHz | at most 100 fF | 55.96 fF | ff_hot | met, schematic |
-| Noise figure at 7 MHz | at most 5.5 dB | 5.57 dB | ss_hot | missed, schematic (pending) |
-| THD, 20 mV peak at the pad | at most -40 dBc | -47.67 dBc | ss_cold | met, schematic |
-| Offset after reset, 30 samples | at most 25 mV | 14.70 mV | ff_hot | met, schematic |
-| Drift over 120 us, 10 samples | at most 100 mV | 0.73 mV | ff_hot | met, schematic |
-| Enable to ready with outputs settled | at most 3 us | 2.546 us | ss_cold, gain_lo 1 | void at ss_cold with gain_lo 0 (pending) |
-| Active power | at most 48 uW | 44.85 uW | tt | met, schematic |
-| Whole channel, 7 MHz gain after ready, typical | at least 20 dB | 21.86 dB | tt | met, schematic |
-| Whole channel, 7 MHz gain after ready | at least 20 dB | 21.54 dB | ss_hot | void at ss_cold (pending) |
-| Phase margin, receive | at least 45 deg | 112.1 deg | ss_cold | met, schematic |
-| Phase margin, reset | at least 45 deg | 105.8 deg | ff_hot | met, schematic |
-| Sequencer bench failures | 0 | 0 | RTL | met |
-| Noise figure, stretch | at most 4 dB | 5.31 dB | tt | missed, schematic |
-| Power-down current, stretch | at most 100 nA | 223 nA | ff_hot | missed, frontend alone |
+SCHEMATIC_AND_EXTRACTED_TABLE
 
-The Verilog-A model, the sequencer's OpenROAD flow, the drawn core and the datasheet are not built yet.
+The drawn core passes its own configuration, `signoff run signoff/core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of 31 devices and 10 ports, and the gain row on the extracted core at 21.20 dB at worst (ff_hot). It is 75.2 x 80.47 um (6051 um²).
+
+![Layout of the core](doc/core.png)
+
+What is not built yet stands in `signoff/pending`, which CI prints: the Verilog-A model, the sequencer's OpenROAD flow and reset test, and the datasheet. The two stretch rows are printed and missed: the noise figure is 4.40 dB at tt against 4 dB, and the whole channel draws 104 nA at ss_hot and 564 nA at ff_hot in sleep against 100 nA, most of it the clock pin and the logic's leakage while the clock runs.
 
 Two behaviours differ from a first reading of the plan. gain_lo is sampled through a two-flop synchronizer during RESET and held until the next wake, so it must be steady for three clocks before the shunt opens, and a change in READY does nothing. The shunt opens sixteen clocks (320 ns) before the reset switches, so that the element-side pad can recover from the shunt switch's charge while the reset loop is still closed.
 
@@ -63,24 +54,27 @@ Two behaviours differ from a first reading of the plan. gain_lo is sampled throu
 |---|---|
 | `spice/` | one hand-written subcircuit a block: attenuator, follower, transconductor, switches, loads, bias, core, frontend and the top `lna` |
 | `rtl/` | the sequencer in SystemVerilog, its Yosys script and the kit port-order check |
-| `bench/` | ngspice decks, one a figure group, the sequencer's Icarus bench and the post-processing in `bench/post/` |
 | `layout/` | the Magic script that draws the core from the kit's device generators, the EXTBlock step and the picture script |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the post-processing, their cases, and the planted faults |
-| `doc/` | design notes, the design review table and the failure notes |
+| `bench/` | ngspice decks, one a figure group, the sequencer's Icarus bench, the post-processing in `bench/post/` and the crossings configuration |
+| `signoff/` | the sign-off configurations (`lna.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | tests of the post-processing and of the noise reference, their cases, and the planted faults |
+| `doc/` | the design review table, the failure notes, the crossings table and the layout picture |
 
 ## Tools and set-up
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with numpy and pytest, Magic and KLayout for the core's layout, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+The project needs ngspice, Yosys, Icarus Verilog, Magic and KLayout, Python 3 (the build makes a venv under `build/` with numpy and pytest), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
-The main job, the whole channel from enable at the typical corner with its gain and power printed:
-
-    make typical
-
-The tests, as CI runs them (post-processing tests, then `signoff run signoff/lna.toml`):
+The tests, as CI runs them (the sequencer netlist, the core's layout, the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/lna.toml`):
 
     make test
 
-`.ci/run` installs what these need and calls `make test`.
+`.ci/run` installs what these need and calls `make test`. It takes about MINUTES minutes on 8 cores, most of it the twelve whole-channel runs.
 
-The drawn core has its own configuration. `make layout` builds `build/layout/core.gds` from `layout/core.tcl`, and `signoff run signoff/core.toml` judges its DRC, LVS and extraction and the gain row on the extracted core. `make layout-png` redraws `doc/core.png`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make typical` | the whole channel from enable at the typical corner, with its gain and power printed |
+| `make layout` | builds `build/layout/core.gds` from `layout/core.tcl` |
+| `make layout-png` | redraws `doc/core.png` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (`bench/crossings.toml`) and writes `doc/crossings.rst`, missed rows too |
