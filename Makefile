@@ -39,7 +39,7 @@ crossings: all
 	status=0; signoff sim bench/crossings.toml ac noise thd headroom reset loop \
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec doc/crossings.rst \
-	  "make crossings (signoff sim bench/crossings.toml)" && exit $$status
+	  "make crossings (signoff sim bench/crossings.toml) on commit $$(git describe --always --dirty)" && exit $$status
 
 clean:
 	rm -rf build spec

@@ -141,7 +141,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - I1 lost its headroom with ff devices and wcs resistors at 70 C, because the degeneration drop follows the resistor corner and x does not.
      - major
      - I1's degeneration reduced to 100 mV, and the crossing kept in ``bench/crossings.toml``.
-     - ``make crossings``: I1 26.5 mV at ff, 1.08 V, 70 C and 27 mV or more at the other crossings (schematic).
+     - ``make crossings``: I1 26.5 mV at ff, 1.08 V, 70 C with bcs passives and 29.9 mV or more at the other crossings (schematic, commit 9ecac92).
    * - RV-4
      - The gain did not close by hand by about 3 dB.
      - minor

@@ -103,7 +103,7 @@ With M2 at 2u/1u and M3 at 1u/1u, the 30-sample reset run at tt gave 37.2 mV at 
 I1 out of headroom at the crossings
 -----------------------------------
 
-With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. At 110 mV the worst crossing (ff at 70 C and 1.08 V) left 21.6 mV, at a cost of 0.05 dB of noise figure at ss_hot against 140 mV. A review then asked for more room at that crossing, and I1 now has 100 mV, which leaves CROSS_I1 mV there (``make crossings``, schematic). The noise cost of the last step from 110 to 100 mV was not run on its own; the noise rows of the full run include it.
+With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. At 110 mV the worst crossing (ff at 70 C and 1.08 V) left 21.6 mV, at a cost of 0.05 dB of noise figure at ss_hot against 140 mV. A review then asked for more room at that crossing, and I1 now has 100 mV, which leaves 26.5 mV there (``make crossings``, schematic). The noise cost of the last step from 110 to 100 mV was not run on its own; the noise rows of the full run include it.
 
 Sequencer clock hold gate
 -------------------------
