@@ -101,32 +101,32 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - The noise figure was referred to the element at the die temperature, 0.54 dB low at ss_hot, and an instance ``temp=`` on the element computes its noise 27 K too hot.
      - major
      - The noise decks move the element resistor to 290 K with ``dtemp`` after the ``.op`` (``bench/element_290k.inc``).
-     - ``tests/test_element_290k.py`` holds a lone 32 kOhm resistor to 4kT·R at 290 K within 1% at 0, 27 and 70 C, and shows that both the die temperature and the instance ``temp=`` miss it; noise row NF_SSHOT dB (ss_hot, extracted), element term 19.125 nV/rtHz at every corner against 19.13 by hand.
+     - ``tests/test_element_290k.py`` holds a lone 32 kOhm resistor to 4kT·R at 290 K within 1% at 0, 27 and 70 C, and shows that both the die temperature and the instance ``temp=`` miss it; noise row 5.035 dB (ss_hot, extracted, CI run of commit 78e5c41), element term 19.125 nV/rtHz at every corner against 19.13 by hand.
    * - DR-11
      - A level shift switched with rst slowed the reset and added offset.
      - major
      - No level shift at all. A permanent one, tried first, still slowed the reset with Cs on the gate (time constant 0.55 to 0.65 us at ss_cold) and left 8.4 mV of offset with no mismatch (failure notes).
-     - offset row, 30 samples: OFFSET_MAX mV at worst (OFFSET_WHERE); wake row at both gain settings: WAKE_MAX us at worst.
+     - offset row, 30 samples: 14.96 mV at worst (ss_cold, extracted); wake row at both gain settings: 2.546 us at worst (CI run of commit 78e5c41).
    * - DR-12
      - The new current split, the clock pin's load and the clock gate's inner nodes took the power to the row.
      - major
      - An OR gate of clk, not-en and READY holds the clock ahead of both clock gates (RV-1), the synchronizer has a clock gate of its own, and the power row counts the charge that the clock pin draws. The PMOS bias branch stays at 1 uA (failure notes), which the budget allows.
-     - power row POWER_TT uW (tt), of which the clock pin CLOCK_TT uW; the sequencer bench checks every gated clock at every cycle, failures 0.
+     - power row 45.21 uW (tt, extracted), of which the clock pin 0.15 uW; the sequencer bench checks every gated clock at every cycle, failures 0.
    * - DR-13
      - A longer RL 1 um wide lost 0.7 dB at 12 MHz at ss_hot.
      - major
      - RL drawn 0.5 um wide, 120 kOhm in four segments.
-     - gain row GAIN_MIN dB from 2 to 12 MHz (GAIN_WHERE, extracted).
+     - gain row 21.20 dB from 2 to 12 MHz (ff_hot, extracted).
    * - DR-14
      - I1's and M1's margins were DC figures; the x swing at the signal peak took I1 below saturation at ff_hot.
      - major
      - Margins at the signal peak are own rows, I1's degeneration set at 100 mV for the ff and wcs crossings (RV-3), M1 0.2 um long.
-     - own rows i1_headroom I1_MIN mV, m1_headroom M1_MIN mV, it_headroom IT_MIN mV (worst corners, schematic with the drawn core's wiring); ``make crossings``: 26.5 mV at worst for I1 (ff, 1.08 V, 70 C).
+     - own rows i1_headroom 41.3 mV (ff_hot), m1_headroom 76.2 mV (ff_hot), it_headroom 38.9 mV (ss_cold), schematic blocks with the drawn core's wiring; ``make crossings``: 26.5 mV at worst for I1 (ff, 1.08 V, 70 C).
    * - DR-15
      - The sleep figure left out the bias pin and the logic.
      - major
      - A series switch at the bias pin opens in sleep, and the sleep bench runs the whole channel with the clock running, counting vdd, the bias pin and the clock pin.
-     - sleep stretch row SLEEP_WORST nA (SLEEP_WHERE), missed and printed; bias pin 0.07 nA and whole channel 135 nA at tt (``signoff sim``).
+     - sleep stretch row 564 nA (ff_hot) and 104 nA (ss_hot), missed and printed; the bias pin 2.5 nA at ff_hot and 0.04 nA at ss_hot, the clock pin 140 nA and 94 nA (extracted).
    * - RV-1
      - An AND-type hold gate lets the enable change while the clock is high: the timing flow would report the gated-clock check about 9 ns negative, and the edge into READY is cut to 0.3 to 0.7 ns.
      - fatal
@@ -136,7 +136,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - The offset sigma was read from absolute values; the reset stores neither M3's nor RL's mismatch, for a sigma of 7.6 to 11.5 mV by hand.
      - major
      - A regression of 30 samples on each device's threshold draw confirmed M3 (2.3 mV a mV) and M1 (2.6 mV a mV) as the main terms and M2 as stored (0.1 mV a mV). The M2 and M3 unit finger is now 2.1u/2.8u, which took the signed sigma from 7.6 to 6.0 mV.
-     - offset row, 30 samples at every corner: OFFSET_MAX mV at worst.
+     - offset row, 30 samples at every corner: 14.96 mV at worst (ss_cold, extracted).
    * - RV-3
      - I1 lost its headroom with ff devices and wcs resistors at 70 C, because the degeneration drop follows the resistor corner and x does not.
      - major
@@ -146,7 +146,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - The gain did not close by hand by about 3 dB.
      - minor
      - None needed. A breakdown at ff_hot showed the loss in the follower pair: (ta - tb)/ga is 0.69 at 2 MHz, because M1 at 0.2 um leaves the follower loop a gain of about 3.4. The attenuator (0.90), the mirror (0.52) and RL agree with the hand figures.
-     - gain row on the extracted core, both configurations: GAIN_MIN dB (lna), CORE_GAIN dB (core).
+     - gain row on the extracted core, both configurations: 21.20 dB (lna) and 21.20 dB (core), both at ff_hot.
    * - RV-5
      - The sleep stretch cannot be met while the clock runs: a cell input on the clock pin alone draws 77 to 168 nA at 50 MHz.
      - minor

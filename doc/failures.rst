@@ -64,7 +64,7 @@ Time step too small at a clock edge
 
 With the bond damped, the whole-channel wake at tt and gain_lo = 0 still stopped at a clock edge in RESET (1.53 us), this time at node ibias, and so did the function bench at ss_cold. Gear integration alone did not clear it, and maxord = 2 had not cleared the earlier bond-wire stall either. The ``rshunt=1e12`` option, which puts 1 TOhm from every node to ground, took the same run past that edge in the same time. Runs with reltol = 1e-4 and with trtol = 1 were slower and were stopped before they reached it. It adds 0.3 pA at the gate level, 40 uV over the 120 us window on Ca + Cg and equal on both sides, so it is kept in the ``[spice]`` options of ``signoff/lna.toml``.
 
-Even with ``rshunt``, the next full run lost four of the twelve whole-channel runs the same way, each at a 0.2 ns clock edge or at the rst edge (tt and ss_hot, nodes el, ibias and the bench clock buffer's inner node). Raising itl4 to 100 did not move the failure, and 0.5 ns edges, or looser tolerances alone, only moved it to another edge. A real load at each bench driver input (the kit buffers had been fed through 1 kOhm into their own 2 fF alone) cleared the two runs we reran, but the next full run still lost four, at clock edges again. A function run that stopped at 0.79 us at ss_hot went past 1 us with trapezoidal integration, with first-order gear and with trtol = 1, and stopped at the same point with second-order gear, with or without a larger gmin. First-order gear then lost six of the twelve in the next full run, again at clock edges, and second-order gear with the KLU solver stopped a typical function run at 0.66 us. Trapezoidal integration took the three runs that had failed last past their failing edges, but in the full run it lost six of the eight wake runs while keeping three of the four function runs. Replacing every rppd with a plain resistor left the same ss_cold wake failure at the same instant, so the kit's resistor model is not the cause. The runs are repeatable, so each deck keeps the integration that completed most of its runs: the wake deck second-order gear (seven of eight), the function deck trapezoidal (three of four). Both use abstol = 100 pA and vntol = 10 uV, the logic inputs have 0.5 ns edges (2.5% of the 20 ns period) and 10 fF of wiring at each bench driver, and ``lna`` carries 5 fF of estimated wiring on bias_en, rst and shunt. The integration method also moves the power figure, 44.20 uW at tt with gear and 44.85 uW with trapezoidal integration, which is how the function deck now runs. The runs that still stop are listed in ``signoff/pending``. The cause is not found yet. It sits with the MOS devices of the whole channel at clock edges, since the frontend benches, which have no clock, never stop.
+Even with ``rshunt``, the next full run lost four of the twelve whole-channel runs the same way, each at a 0.2 ns clock edge or at the rst edge (tt and ss_hot, nodes el, ibias and the bench clock buffer's inner node). Raising itl4 to 100 did not move the failure, and 0.5 ns edges, or looser tolerances alone, only moved it to another edge. A real load at each bench driver input (the kit buffers had been fed through 1 kOhm into their own 2 fF alone) cleared the two runs we reran, but the next full run still lost four, at clock edges again. A function run that stopped at 0.79 us at ss_hot went past 1 us with trapezoidal integration, with first-order gear and with trtol = 1, and stopped at the same point with second-order gear, with or without a larger gmin. First-order gear then lost six of the twelve in the next full run, again at clock edges, and second-order gear with the KLU solver stopped a typical function run at 0.66 us. Trapezoidal integration took the three runs that had failed last past their failing edges, but in the full run it lost six of the eight wake runs while keeping three of the four function runs. Replacing every rppd with a plain resistor left the same ss_cold wake failure at the same instant, so the kit's resistor model is not the cause. The runs are repeatable, so each deck keeps the integration that completed most of its runs: the wake deck second-order gear (seven of eight), the function deck trapezoidal (three of four). Both use abstol = 100 pA and vntol = 10 uV, the logic inputs have 0.5 ns edges (2.5% of the 20 ns period) and 10 fF of wiring at each bench driver, and ``lna`` carries 5 fF of estimated wiring on bias_en, rst and shunt. The integration method also moves the power figure, 44.20 uW at tt with gear and 44.85 uW with trapezoidal integration, which is how the function deck now runs. The cause was not found. It sits with the MOS devices of the whole channel at clock edges, since the frontend benches, which have no clock, never stop. Both whole-channel decks now run second-order gear with reltol = 3e-4 and the default abstol and vntol (``bench/lna_inputs.inc``), which completed all twelve runs at the four corners in both full CI runs with the core extracted (commits 771f449 and 78e5c41).
 
 Resistor body tied to vdd
 -------------------------
@@ -141,3 +141,5 @@ What was tried:
 - trtol = 20 cut the time by about 31% but voided the ff_hot function run and a wake run; reltol = 1e-3 voided wake runs (the integration notes above).
 
 What was kept: the function deck measures six periods of its tone after one settling period (1 us, 50 clock periods) instead of ten after three (1.86 us), still from 0.1 us after ready; the wake deck stops 5.1 us after rst falls instead of 5.25 us; and the reset deck stops 1.5 us after release and averages the offset over its last 0.5 us instead of 2.0 to 2.5 us in a 5.2 us run. Over the 30 samples at tt the reset change moved no offset by more than 1.2 uV (worst 14.237 mV before, 14.236 mV after, ``signoff sim``). The function and wake changes move no time step before the new end, since both decks fix their step limit, so those runs are the same up to there.
+
+With these, ``.ci/run`` on a clean clone of commit 78e5c41 took 1727 s on this machine's 8 cores, against 2080 s before, and completed every run.

@@ -21,9 +21,31 @@ The noise figure is the standard one: the amplifier's output noise is referred t
 
 ## Results
 
-The figures come from the CI run of `signoff run signoff/lna.toml` on commit 771f449, at the four locked corners (tt; ss_cold at 1.08 V and 0 C; ss_hot at 1.08 V and 70 C; ff_hot at 1.32 V and 70 C), with the worst corner named. In that run every bench that instantiates the core simulates its extraction from the drawn layout, with the attenuators, the bias and the sequencer's cells from their netlists. The headroom rows and the loop bench build the frontend from the core's schematic blocks with the extracted wiring added, because they must probe devices inside the core or break its loop. signoff's own table labels every row of this configuration "on the schematic", since not every cell is drawn. The schematic column is from `signoff sim signoff/lna.toml --schematic` on the same commit, for the benches that are short enough to run that way.
+The figures come from the CI run of `signoff run signoff/lna.toml` on commit 78e5c41 (`.ci/run` on a clean clone, 1727 s on 8 cores), at the four locked corners (tt; ss_cold at 1.08 V and 0 C; ss_hot at 1.08 V and 70 C; ff_hot at 1.32 V and 70 C), with the worst corner named. In that run every bench that instantiates the core simulates its extraction from the drawn layout, with the attenuators, the bias and the sequencer's cells from their netlists. The headroom rows and the loop bench build the frontend from the core's schematic blocks with the extracted wiring added, because they must probe devices inside the core or break its loop. signoff's own table labels every row of this configuration "on the schematic", since not every cell is drawn. The schematic column is from `signoff sim signoff/lna.toml --schematic` on commit 9ecac92, whose circuits and benches are those of 78e5c41, for the benches that are short enough to run that way. Each cell gives the worst figure over the row's corners and the corner where it falls.
 
-SCHEMATIC_AND_EXTRACTED_TABLE
+| Row | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| Gain, pad to output, 2 to 12 MHz, high setting | ≥ 20 dB | 21.51 dB (ff_hot) | 21.20 dB (ff_hot) |
+| Gain step at 7 MHz with gain_lo | ≥ 20 dB | 21.38 dB (ff_hot) | 21.52 dB (ff_hot) |
+| Capacitance added at the pad, 7 MHz | ≤ 100 fF | 73.4 fF (ff_hot) | 67.5 fF (ff_hot) |
+| Noise figure at 7 MHz, 290 K source | ≤ 5.5 dB | 5.05 dB (ss_hot), 4.41 dB at tt | 5.04 dB (ss_hot), 4.40 dB at tt |
+| THD, 20 mV peak at 7 MHz | ≤ −40 dBc | −45.8 dBc (ss_cold) | −45.6 dBc (ss_cold) |
+| Output offset after reset, 30 samples a corner | ≤ 25 mV | 14.6 mV (ss_cold) | 15.0 mV (ss_cold) |
+| Output drift over 120 us, 10 samples a corner | ≤ 100 mV | 0.52 mV (ff_hot) | 0.39 mV (ff_hot) |
+| Wake, en to reset release, both gain settings | ≤ 3 us | not run | 2.546 us (every corner) |
+| Active power with the clock pin, tt | ≤ 48 uW | not run | 45.21 uW, of which 0.15 uW the clock pin |
+| Whole channel, 7 MHz gain after ready | ≥ 20 dB | not run | 22.21 dB (ff_hot), 22.96 dB at tt |
+| Phase margin, switches open | ≥ 45° | 110.9° (ss_cold) | 110.9° (ss_cold) |
+| Phase margin, switches closed | ≥ 45° | 106.6° (ff_hot) | 106.6° (ff_hot) |
+| Sequencer bench, failures | 0 | 0 | 0 |
+| Stretch: noise figure at tt | ≤ 4 dB | 4.41 dB, missed | 4.40 dB, missed |
+| Stretch: sleep current at 70 C | ≤ 100 nA | 563 nA (ff_hot), missed | 564 nA (ff_hot), 104 nA at ss_hot, missed |
+| Own: I1 margin at the signal peak | ≥ 20 mV | 41.3 mV (ff_hot) | 41.3 mV (ff_hot) |
+| Own: M1 margin at the signal peak | ≥ 20 mV | 76.2 mV (ff_hot) | 76.2 mV (ff_hot) |
+| Own: It margin at the signal peak | ≥ 20 mV | 38.9 mV (ss_cold) | 38.9 mV (ss_cold) |
+| Own: shunt line movement with gain_lo pulsed, tt | ≤ 60 mV | not run | 0.001 mV |
+
+The wake, power and whole-channel gain rows run the whole channel with the sequencer's transistors, 9 to 18 minutes a run, and were run on the extracted core only. The headroom rows and the loop bench build the frontend from the core's schematic blocks with the drawn core's extracted wiring in both columns, so their figures agree. The crossings of the ranges (slow and cold, fast and hot at 1.08 V, fs and ff at 70 C with wcs resistors, passives against transistors) are in `doc/crossings.rst`, from `make crossings` on commit 9ecac92: every row met, with I1's margin 26.5 mV at worst (ff, 1.08 V, 70 C, bcs passives).
 
 The drawn core passes its own configuration, `signoff run signoff/core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of 31 devices and 10 ports, and the gain row on the extracted core at 21.20 dB at worst (ff_hot). It is 75.2 x 80.47 um (6051 um²).
 
@@ -68,7 +90,7 @@ The tests, as CI runs them (the sequencer netlist, the core's layout, the measur
 
     make test
 
-`.ci/run` installs what these need and calls `make test`. It takes about MINUTES minutes on 8 cores, most of it the twelve whole-channel runs.
+`.ci/run` installs what these need and calls `make test`. It took 1727 s (29 minutes) on 8 cores for commit 78e5c41, most of it the twelve whole-channel runs.
 
 Other targets:
 
