@@ -142,4 +142,6 @@ What was tried:
 
 What was kept: the function deck measures six periods of its tone after one settling period (1 us, 50 clock periods) instead of ten after three (1.86 us), still from 0.1 us after ready; the wake deck stops 5.1 us after rst falls instead of 5.25 us; and the reset deck stops 1.5 us after release and averages the offset over its last 0.5 us instead of 2.0 to 2.5 us in a 5.2 us run. Over the 30 samples at tt the reset change moved no offset by more than 1.2 uV (worst 14.237 mV before, 14.236 mV after, ``signoff sim``). The function and wake changes move no time step before the new end, since both decks fix their step limit, so those runs are the same up to there.
 
-With these, ``.ci/run`` on a clean clone of commit 78e5c41 took 1727 s on this machine's 8 cores, against 2080 s before, and completed every run.
+The sleep deck, whose two runs start among the function runs, now averages over 0.4 to 0.8 us instead of 1.2 to 1.6 us (20 clock periods either way): 564.05 nA against 564.16 nA at ff_hot and 102.7 nA against 104.0 nA at ss_hot (``signoff sim``, extracted core), in half the run time.
+
+With the function, wake and reset changes, ``.ci/run`` on a clean clone of commit 78e5c41 took 1727 s on this machine's 8 cores, against 2080 s before, and completed every run.
