@@ -1,0 +1,188 @@
+"""Turns Magic's flat extraction of the core into the netlist that the benches simulate.
+
+Run as: python3 layout/merge_fingers.py MAGIC.spice SCHEMATIC.spice OUTPUT.spice
+"""
+
+import re
+import sys
+from collections import OrderedDict
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+AREA_KEYS = ("ad", "as", "pd", "ps")
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
+
+# the follower's M1 names its own nets: gate on the input, well on t, drain on x
+FOLLOWER_NETS = {"ga": ("xa", "ta"), "gb": ("xb", "tb")}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(lines, name):
+    """Ports and body lines of one .subckt."""
+    start = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise NetlistError(f"expected one .subckt {name}, found {len(start)}")
+    head = start[0]
+    ends = [i for i in range(head + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError(f".subckt {name} has no .ends")
+    return lines[head].split()[2:], lines[head + 1:ends[0]]
+
+
+def parameters(words, line):
+    found = OrderedDict()
+    for word in words:
+        if "=" not in word:
+            raise NetlistError(f"unparsed word {word!r} in: {line}")
+        key, text = word.split("=", 1)
+        found[key.lower()] = text
+    return found
+
+
+def merge(body):
+    """Parallel fingers of one device become one instance with ng fingers.
+
+    Fingers merge where they share model, length, finger width, gate, body and the pair of
+    drain and source nets, in either order. A finger's areas go to the net they touch.
+    Devices with all four terminals on one net carry no current and no charge to another
+    node, so they are left out.
+    """
+    devices = OrderedDict()
+    others = []
+    for line in body:
+        words = line.split()
+        if not words[0].upper().startswith("X") or len(words) < 6 or words[5] not in MOS_MODELS:
+            others.append(line)
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        params = parameters(words[6:], line)
+        for key in ("w", "l") + AREA_KEYS:
+            if key not in params:
+                raise NetlistError(f"no {key} in: {line}")
+        if params.get("ng", "1") not in ("1",):
+            raise NetlistError(f"a finger with ng={params['ng']}: {line}")
+        if len({drain, gate, source, bulk}) == 1:
+            continue
+        key = (model, params["l"], params["w"], gate, bulk, frozenset((drain, source)))
+        if key not in devices:
+            devices[key] = {"drain": drain, "source": source, "gate": gate, "bulk": bulk, "model": model,
+                            "l": params["l"], "finger": value(params["w"]), "ng": 0,
+                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        device = devices[key]
+        device["ng"] += 1
+        same = drain == device["drain"]
+        device["ad"] += value(params["ad" if same else "as"])
+        device["as"] += value(params["as" if same else "ad"])
+        device["pd"] += value(params["pd" if same else "ps"])
+        device["ps"] += value(params["ps" if same else "pd"])
+    merged = list(devices.values())
+    for device in merged:
+        # The kit's model computes its own areas when as is zero, which would count them twice.
+        if device["as"] <= 0 or device["ad"] <= 0:
+            raise NetlistError(f"{device['model']} on gate {device['gate']} has no drain or source area")
+    return merged, others
+
+
+def follower_names(devices, ports):
+    """Names for x and t of each half, from its M1."""
+    names = {}
+    for gate, (x_name, t_name) in FOLLOWER_NETS.items():
+        if gate not in ports:
+            continue
+        found = [d for d in devices if d["model"] == "sg13_lv_pmos" and d["gate"] == gate
+                 and d["bulk"] in (d["drain"], d["source"])]
+        if len(found) != 1:
+            raise NetlistError(f"expected one PMOS on {gate} with its well on its source, found {len(found)}")
+        device = found[0]
+        t_net = device["bulk"]
+        x_net = device["drain"] if device["source"] == t_net else device["source"]
+        for net, name in ((x_net, x_name), (t_net, t_name)):
+            if net in ports:
+                raise NetlistError(f"{name} of the follower on {gate} is the port {net}")
+            names[net] = name
+    return names
+
+
+def rename(line, names):
+    words = line.split()
+    return " ".join(names.get(word, word) for word in words)
+
+
+def write(magic_path, schematic_path, output_path):
+    magic_lines = logical_lines(Path(magic_path).read_text())
+    schematic_lines = logical_lines(Path(schematic_path).read_text())
+    cell = "core"
+    layout_ports, body = subcircuit(magic_lines, cell)
+    ports, _ = subcircuit(schematic_lines, cell)
+    if sorted(layout_ports) != sorted(ports):
+        raise NetlistError(f"layout ports {layout_ports} differ from the schematic's {ports}")
+
+    devices, others = merge(body)
+    if not devices:
+        raise NetlistError("no MOS device in the extraction")
+    names = follower_names(devices, ports)
+    taken = {word for line in others for word in line.split()[1:] if "=" not in word} | {
+        d[k] for d in devices for k in ("drain", "gate", "source", "bulk")}
+    for net, name in names.items():
+        if name in taken:
+            raise NetlistError(f"the extraction already has a net called {name}")
+
+    out = [
+        "* core, extracted by Magic with capacitance only, parallel fingers merged",
+        "* Generated by layout/merge_fingers.py from build/layout/core.gds; do not edit.",
+        "* The MOS devices keep the kit's own pre_layout = 1.",
+        f".subckt {cell} {' '.join(ports)}",
+    ]
+    for index, device in enumerate(devices):
+        terminals = [names.get(device[k], device[k]) for k in ("drain", "gate", "source", "bulk")]
+        out.append(
+            f"XM{index} {' '.join(terminals)} {device['model']} w={device['finger'] * device['ng']:.6g} "
+            f"l={device['l']} ng={device['ng']} ad={device['ad']:.6g} as={device['as']:.6g} "
+            f"pd={device['pd']:.6g} ps={device['ps']:.6g}")
+    out += [rename(line, names) for line in others]
+    out.append(".ends")
+    Path(output_path).write_text("\n".join(out) + "\n")
+    return len(devices)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: merge_fingers.py MAGIC.spice SCHEMATIC.spice OUTPUT.spice", file=sys.stderr)
+        return 2
+    try:
+        count = write(*argv[1:])
+    except (NetlistError, OSError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    print(f"merge_fingers: {count} MOS devices")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

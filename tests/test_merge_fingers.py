@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = CASES / "merge_schematic.spice"
+
+
+def merged(tmp_path, case="merge_magic.spice"):
+    output = tmp_path / "core.spice"
+    count = merge_fingers.write(CASES / case, SCHEMATIC, output)
+    lines = [line for line in output.read_text().splitlines() if not line.startswith("*")]
+    return count, lines
+
+
+def device(lines, terminals):
+    found = [line.split() for line in lines if line.split()[1:5] == terminals.split()]
+    assert len(found) == 1, (terminals, lines)
+    words = found[0]
+    return {key: merge_fingers.value(text) for key, text in (w.split("=") for w in words[6:])}
+
+
+def test_ports_in_schematic_order(tmp_path):
+    _, lines = merged(tmp_path)
+    assert lines[0] == ".subckt core ga gb outp outn rst pb nb pd vdd vss"
+    assert lines[-1] == ".ends"
+
+
+def test_fingers_in_either_orientation_merge_with_their_areas(tmp_path):
+    count, lines = merged(tmp_path)
+    assert count == 4
+    m1 = device(lines, "xa ga ta ta")
+    assert m1["w"] == pytest.approx(16e-6)
+    assert m1["ng"] == 2
+    assert m1["ad"] == pytest.approx(9e-12)
+    assert m1["as"] == pytest.approx(6e-12)
+    assert m1["pd"] == pytest.approx(14e-6)
+    assert m1["ps"] == pytest.approx(12e-6)
+    sink = device(lines, "xa nb vss vss")
+    assert sink["ng"] == 2
+    assert sink["ad"] == pytest.approx(0.625e-12)
+    assert sink["as"] == pytest.approx(1.0e-12)
+    assert sink["pd"] == pytest.approx(2.5e-6)
+    assert sink["ps"] == pytest.approx(4e-6)
+
+
+def test_other_gate_stays_apart_and_shorted_dummy_is_dropped(tmp_path):
+    _, lines = merged(tmp_path)
+    assert device(lines, "xa pd vss vss")["ng"] == 1
+    assert device(lines, "xb gb tb tb")["ng"] == 1
+    assert not [line for line in lines if line.split()[1:5] == ["vdd"] * 4]
+
+
+def test_follower_nets_renamed_everywhere(tmp_path):
+    _, lines = merged(tmp_path)
+    assert "X7 ta tb vss rppd l=38.5u w=2u" in lines
+    assert "C0 ga xa 1.5f" in lines
+    assert "C1 xb vss 2.25f" in lines
+    assert not [line for line in lines if "a_1#" in line or "a_2#" in line]
+
+
+@pytest.mark.parametrize("case", [
+    "merge_magic_garbled.spice",
+    "merge_magic_no_area.spice",
+    "merge_magic_zero_area.spice",
+    "merge_magic_two_m1.spice",
+    "merge_magic_port_missing.spice",
+    "no_such_file.spice",
+])
+def test_bad_input_fails(tmp_path, case):
+    with pytest.raises((merge_fingers.NetlistError, OSError)):
+        merge_fingers.write(CASES / case, SCHEMATIC, tmp_path / "core.spice")
+
+
+def test_command_exits_non_zero_on_bad_input(tmp_path):
+    code = merge_fingers.main(["merge_fingers.py", str(CASES / "merge_magic_garbled.spice"), str(SCHEMATIC),
+                               str(tmp_path / "core.spice")])
+    assert code == 1
