@@ -41,11 +41,14 @@ def write(path, columns, time=TIME):
     return path
 
 
-def measure(tmp_path, time=TIME, **columns):
+HOLD = 5e-6
+
+
+def measure(tmp_path, time=TIME, hold=HOLD, **columns):
     signals = {"en": ENABLE, "rst": RESET}
     signals.update(columns)
     signals = {name: values[: len(time)] for name, values in signals.items()}
-    return ready.measure(read(write(tmp_path / "wake.txt", signals, time)), VDD)
+    return ready.measure(read(write(tmp_path / "wake.txt", signals, time)), VDD, hold)
 
 
 QUICK_P = settling(0.6, 0.3, 0.2e-6)
@@ -70,6 +73,20 @@ def test_late_dip_moves_ready(tmp_path):
     assert figures["ready_us"] == pytest.approx(late, abs=1e-3)
 
 
+def test_dip_after_a_short_hold_is_not_seen(tmp_path):
+    dip = triangle(T_RELEASE + 1.0e-6, T_RELEASE + 1.4e-6, T_RELEASE + 1.8e-6, -30e-3)
+    figures = measure(tmp_path, hold=0.9e-6, outp=QUICK_P, outn=QUICK_N + dip)
+
+    assert figures["ready_us"] == pytest.approx(RELEASE_US, abs=1e-6)
+
+
+def test_step_inside_a_short_hold_moves_ready(tmp_path):
+    step = 20e-3 * (TIME > T_RELEASE + 0.3e-6)
+    figures = measure(tmp_path, hold=1e-6, outp=QUICK_P + step, outn=QUICK_N)
+
+    assert figures["ready_us"] == pytest.approx(RELEASE_US + 0.3, abs=2e-3)
+
+
 @pytest.mark.parametrize(
     "height, expected",
     [(7e-3, RELEASE_US), (15e-3, RELEASE_US + 1.4 + 0.4 / 3)],
@@ -82,7 +99,7 @@ def test_band_is_ten_millivolts(tmp_path, height, expected):
 
 
 def settle_us(step, tau):
-    hold = T_RELEASE + 5e-6 - T_ENABLE
+    hold = T_RELEASE + HOLD - T_ENABLE
     return -tau * math.log(0.01 / abs(step) + math.exp(-hold / tau)) * 1e6
 
 
@@ -119,13 +136,14 @@ def test_en_must_rise(tmp_path, enable):
         measure(tmp_path, en=enable, outp=QUICK_P, outn=QUICK_N)
 
 
-def test_record_must_reach_five_us_after_release(tmp_path):
-    short = TIME[TIME <= T_RELEASE + 4.9e-6]
+@pytest.mark.parametrize("hold", [5e-6, 1e-6])
+def test_record_must_reach_the_hold(tmp_path, hold):
+    short = TIME[TIME <= T_RELEASE + hold - 0.1e-6]
     with pytest.raises(DataError, match="record ends"):
-        measure(tmp_path, time=short, outp=QUICK_P, outn=QUICK_N)
+        measure(tmp_path, time=short, hold=hold, outp=QUICK_P, outn=QUICK_N)
 
-    enough = TIME[TIME <= T_RELEASE + 5.1e-6]
-    figures = measure(tmp_path, time=enough, outp=QUICK_P, outn=QUICK_N)
+    enough = TIME[TIME <= T_RELEASE + hold + 0.1e-6]
+    figures = measure(tmp_path, time=enough, hold=hold, outp=QUICK_P, outn=QUICK_N)
     assert figures["ready_us"] == pytest.approx(RELEASE_US, abs=1e-6)
 
 
@@ -138,25 +156,38 @@ def test_vdd_from_environment(tmp_path, monkeypatch, capsys):
     path = write(tmp_path / "wake.txt", {"en": ENABLE, "rst": RESET, "outp": QUICK_P, "outn": QUICK_N})
 
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert ready.main([str(path)]) == 1
+    assert ready.main([str(path), "--hold", "5e-6"]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
 
     # at 2.2 V the threshold sits near the top of both ramps
     monkeypatch.setenv("SIGNOFF_VDD", "2.2")
-    assert ready.main([str(path)]) == 0
+    assert ready.main([str(path), "--hold", "5e-6"]) == 0
     assert "release_us = 2.425\n" in capsys.readouterr().out
 
 
 def test_garbled_file_exits_nonzero(capsys):
-    assert ready.main([str(CASES / "wrdata_text.txt"), "--vdd", "1.2"]) == 1
+    assert ready.main([str(CASES / "wrdata_text.txt"), "--vdd", "1.2", "--hold", "5e-6"]) == 1
     assert "not numeric" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("hold", ["0", "-1e-6"])
+def test_hold_must_be_positive(tmp_path, hold, capsys):
+    path = write(tmp_path / "wake.txt", {"en": ENABLE, "rst": RESET, "outp": QUICK_P, "outn": QUICK_N})
+    assert ready.main([str(path), "--vdd", "1.2", f"--hold={hold}"]) == 1
+    assert "not positive" in capsys.readouterr().err
+
+
+def test_hold_is_required(tmp_path):
+    path = write(tmp_path / "wake.txt", {"en": ENABLE, "rst": RESET, "outp": QUICK_P, "outn": QUICK_N})
+    with pytest.raises(SystemExit):
+        ready.main([str(path), "--vdd", "1.2"])
 
 
 def test_script_prints_figures(tmp_path):
     write(tmp_path / "wake.txt", {"v(en)": ENABLE, "v(rst)": RESET, "v(outp)": QUICK_P, "v(outn)": QUICK_N})
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run(
-        [sys.executable, "bench/post/ready.py", "wake.txt", "--vdd", "1.2"],
+        [sys.executable, "bench/post/ready.py", "wake.txt", "--vdd", "1.2", "--hold", "5e-6"],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
     )
 

@@ -9,7 +9,6 @@ import numpy as np
 from wrdata import DataError, read, report, resolve
 
 BAND = 10e-3
-HOLD = 5e-6
 
 
 def crossing(time, values, level, rising, after):
@@ -45,7 +44,7 @@ def last_exit(points, offsets):
     return points[last] + fraction * (points[last + 1] - points[last])
 
 
-def measure(record, vdd):
+def measure(record, vdd, hold):
     time = record.time
     enable = record.column("en")
     reset = record.column("rst")
@@ -60,11 +59,11 @@ def measure(record, vdd):
     if t_release is None:
         raise DataError("rst never falls through vdd/2 after en rises")
     # a record stopped exactly at the hold can print its last time a hair short
-    t_end = t_release + HOLD
+    t_end = t_release + hold
     if time[-1] < t_end * (1 - 1e-9):
-        raise DataError(f"record ends at {time[-1] * 1e6:.4g} us, before rst release + 5 us")
+        raise DataError(f"record ends at {time[-1] * 1e6:.4g} us, before rst release + {hold * 1e6:.4g} us")
 
-    # each output against its own value 5 us after release
+    # each output against its own value at the end of the hold
     stands = True
     t_settled = t_enable
     for values in outputs:
@@ -86,6 +85,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ready.py")
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--hold", type=float, required=True, help="seconds after release that the outputs must hold")
     args = parser.parse_args(argv)
 
     def figures():
@@ -93,7 +93,9 @@ def main(argv=None):
             raise DataError("no --vdd given and SIGNOFF_VDD is not set")
         if not args.vdd > 0:
             raise DataError(f"vdd {args.vdd} is not positive")
-        return measure(read(resolve(args.file)), args.vdd)
+        if not args.hold > 0:
+            raise DataError(f"hold {args.hold} is not positive")
+        return measure(read(resolve(args.file)), args.vdd, args.hold)
 
     return report("ready", figures)
 
