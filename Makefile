@@ -63,14 +63,16 @@ model-echo: model model-fit
 	$(PYTHON) model/records.py echo --run $(MODEL_RUN) --osdi build/model/lna.osdi --folder build/model/echo \
 	  --png doc/model_echo.png --summary doc/model_echo.md --source "$(RECORD_SOURCE)"
 
-# The datasheet names its runs by these labels. SWEEPS holds the ac.txt and noise.txt
-# records, which a full run of signoff/lna.toml writes into its own spec folder.
+# Runs that the datasheet reads. Each names itself by the made_by.txt that it writes beside
+# its spec folder when it is made. SWEEPS holds the ac.txt and noise.txt records, which a full
+# run of signoff/lna.toml writes into its own spec folder. BRACKET is the ac bench on signoff's
+# own extraction of the core, and RESET_NOISE the reset_noise bench, which has no row.
+DATASHEET_CONFIG ?= signoff/lna.toml
 SPEC ?= build/signoff/lna/spec
 SCHEMATIC ?= build/signoff/schem
 SWEEPS ?= $(SPEC)
-RUN ?= signoff run signoff/lna.toml on commit $(shell git describe --always --dirty)
-SCHEMATIC_RUN ?= $(shell cat $(SCHEMATIC)/made_by.txt 2>/dev/null)
-SWEEPS_RUN ?= $(RUN)
+BRACKET ?= build/signoff/bracket/spec
+RESET_NOISE ?= build/signoff/reset-noise
 
 # Schematic run for the datasheet's schematic columns, without the whole-channel benches
 # JOBS simulations at a time
@@ -81,8 +83,8 @@ schematic-run: all
 	echo "make schematic-run (signoff sim --schematic) on commit $$(git describe --always --dirty)" > $(SCHEMATIC)/made_by.txt
 
 datasheet: venv
-	$(PYTHON) doc/datasheet.py --spec $(SPEC) --schematic $(SCHEMATIC) --sweeps $(SWEEPS) \
-	  --run "$(RUN)" --schematic-run "$(SCHEMATIC_RUN)" --sweeps-run "$(SWEEPS_RUN)"
+	$(PYTHON) doc/datasheet.py --config $(DATASHEET_CONFIG) --spec $(SPEC) --schematic $(SCHEMATIC) --sweeps $(SWEEPS) \
+	  --bracket $(BRACKET) --reset-noise $(RESET_NOISE)
 
 clean:
 	rm -rf build spec

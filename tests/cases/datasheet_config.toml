@@ -61,3 +61,63 @@ max = 48
 unit = "uW"
 corners = ["tt"]
 about = "Power"
+
+[[spec]]
+name = "input_capacitance"
+figure = "ac.cin_ff"
+max = 100
+unit = "fF"
+about = "Pad capacitance"
+
+[[spec]]
+name = "thd"
+figure = "thd.thd_dbc"
+max = -40
+unit = "dBc"
+about = "THD"
+
+[[spec]]
+name = "noise_figure_stretch"
+figure = "noise.nf_db"
+max = 4
+unit = "dB"
+stretch = true
+corners = ["tt"]
+about = "Stretch: noise figure"
+
+[[spec]]
+name = "stability_reset"
+figure = "loop.pm_reset_deg"
+min = 45
+unit = "deg"
+about = "Phase margin in reset"
+
+[[spec]]
+name = "model_gain"
+figure = "model.gain_error_db"
+max = 0.5
+unit = "dB"
+about = "Model gain error"
+
+[[spec]]
+name = "sequencer_bench"
+figure = "sequencer.failures"
+max = 0
+corners = ["tt"]
+about = "Sequencer failures"
+
+[[spec]]
+name = "flow_setup_slow"
+figure = "flow.setup_slack_slow_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+about = "Setup slack, slow"
+
+[[spec]]
+name = "flow_hold_slow"
+figure = "flow.hold_slack_slow_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+about = "Hold slack, slow"
