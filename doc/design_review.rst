@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and each finding below has a fix in the design and a bench or run that covers it. A second reading of the plan added R2-1 and R2-2. The changes that the first cut made to the sequence (R2-1, the shunt advance and the synchronizer clear) were reviewed in the same way, which added R3-1 to R3-3. The figures in this first table are those of the first cut, from its CI run of ``signoff run signoff/lna.toml`` on the schematic unless a row names another run, with the worst corner in parentheses. The benches named there still run, and revision 2's figures are in the second table and in the README.
+The plan was reviewed before design work by reading and hand calculation, and each finding below has a fix or the reason for none, and the test or run that checks it. A second reading of the plan added R2-1 and R2-2. The changes that the first cut made to the sequence (R2-1, the shunt advance and the synchronizer clear) were read in the same way, which added R3-1 to R3-3. The sizes and figures in this first table are those of the first cut, from its CI run of ``signoff run signoff/lna.toml`` on commit 0a2a218 (schematic) unless a row names another run, with the worst corner in parentheses. Where a later revision changed a fix, the row says so, and the second and third tables give the figures of their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -11,12 +11,12 @@ The plan was reviewed before design work by reading and hand calculation, and ea
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by, with this cut's figure
+     - Test or run, with the first cut's figure
    * - DR-1
      - Noise of It, I1, M2, M3 and RL left out of the budget; 5.2 to 6.8 dB at tt and ss_hot with R = 11 kOhm.
      - fatal
-     - R = 7.5 kOhm, rppd degeneration on It, I1, M2 and M3, M1 and I1 raised to 8 uA.
-     - noise bench, per-device figures: nf_db 5.31 dB (tt), 5.57 dB (ss_hot), which misses the 5.5 dB row and is pending. At tt the pair contributions referred to the element source are M1 18.7, I1 16.1, R 12.5, It 7.8, M3 6.3 and M2 4.7 nV/rtHz against the element's 19.5.
+     - R = 7.5 kOhm, rppd degeneration on It, I1, M2 and M3, M1 and I1 raised to 8 uA. Revision 2 later set R = 5.0 kOhm with M1 and I1 at 10 uA.
+     - noise bench, per-device figures: nf_db 5.31 dB (tt), 5.57 dB (ss_hot) against the element at the die temperature, which missed the 5.5 dB row and stood in the pending list until revision 2 (DR-10). At tt the pair contributions referred to the element source were M1 18.7, I1 16.1, R 12.5, It 7.8, M3 6.3 and M2 4.7 nV/rtHz against the element's 19.5.
    * - DR-2
      - Floating Cs plate leaked through the off shunt switch and pulled both gates down in the window.
      - fatal
@@ -25,33 +25,33 @@ The plan was reviewed before design work by reading and hand calculation, and ea
    * - DR-3
      - Gain step sized exactly at 20 dB; 19.5 to 19.9 dB at ff_hot.
      - fatal
-     - Switch on the gate side, Cs = 9.4 pF (79 um square), R_on about 100 Ohm.
+     - Switch on the gate side, Cs = 9.4 pF (79 um square). Cs is now 82 um square (10.1 pF), and the model's fit gives the switch about 110 Ohm at tt and 470 Ohm at ss_cold (failure notes, Model fit against the whole path).
      - gain_step row: 21.19 dB (ff_hot).
    * - DR-4
      - Offset and 12 MHz gain pulled M2 and M3 in opposite directions.
      - fatal
-     - Degeneration on M2 and M3 (about 60 mV), It and I1 matched to the bias unit, RL in four series segments.
+     - Degeneration on M2 and M3 (about 60 mV), It and I1 matched to the bias unit, RL in four series segments. M2 and M3 now have 5.2 and 10.4 kOhm, about 26 mV each, on 2.1u/2.8u unit fingers (RV-2).
      - offset row, 30 samples: 14.7 mV at most (ff_hot); gain row 21.11 dB (ss_hot); loop bench ugf 43.6 MHz (ss_hot, ``signoff sim``).
    * - DR-5
      - Cg over 60 fF with a long M1, so attenuation and input capacitance grew.
      - major
-     - M1 at 0.3 um, 24 um wide, Ca = 0.79 pF.
+     - M1 at 0.3 um, 24 um wide, Ca = 0.79 pF. Revision 2 made M1 32 um wide and 0.2 um long, with the same Ca.
      - ac bench: cin_ff 56.0 fF (ff_hot); x_over_g 2.67 to 2.82 at 7 MHz in the first full run.
    * - DR-6
      - I1 in triode at ff_hot, gain down about 4 dB.
      - major
-     - I1 degeneration cut to about 50 mV, M2 degeneration raised to about 60 mV.
-     - own row i1_headroom: 46 mV above saturation (ff_hot). The fast, hot, 1.08 V crossing is still to be run and is pending.
+     - I1 degeneration cut to about 50 mV, M2 degeneration raised to about 60 mV. I1 now has 100 mV (DR-14, RV-3).
+     - own row i1_headroom: 46 mV above saturation (ff_hot), a DC figure. The fast, hot, 1.08 V crossing was run later (``make crossings``, RV-3).
    * - DR-7
      - RL body capacitance and the loop pole left out of the 12 MHz chain.
      - major
-     - RL 68 kOhm at 1 um width, both poles in the gain chain.
+     - RL 68 kOhm at 1 um width, both poles in the gain chain. RL is now 120 kOhm at 0.5 um width (DR-13).
      - gain row: 21.11 dB from 2 to 12 MHz (ss_hot).
    * - DR-8
      - Always-clocked logic would take the power row to its limit.
      - major
-     - Kit clock gate, only the two en synchronizer flops clocked in READY and SLEEP.
-     - power row 44.85 uW (tt) with the sequencer on the kit's transistor cells. The logic still draws 2.27 uA in READY (from the sequencer's transistor run), over the 2 uW budget but inside the row.
+     - Kit clock gate, only the two en synchronizer flops clocked in READY and SLEEP. Revision 2 put a hold gate ahead of the clock gates (DR-12, RV-1).
+     - power row 44.85 uW (tt) with the sequencer on the kit's transistor cells. The logic still drew 2.27 uA in READY (from the sequencer's transistor run), over the 2 uW budget but inside the row.
    * - DR-9
      - Drift arithmetic off by a thousand.
      - minor
@@ -65,28 +65,28 @@ The plan was reviewed before design work by reading and hand calculation, and ea
    * - R2-2
      - An ``.op`` with open switches finds the wrong gate level, which can hide It in triode.
      - major
-     - ac, noise, loop and thd benches wake in a transient, then hold gate and plate at the wake level through 100 MOhm.
+     - ac, noise, loop and thd benches wake in a transient, then hold gate and plate at the wake level through 100 MOhm. DR-20 later changed how the holds are set.
      - ac bench gate_shift_mv at most 1.9 mV (ff_hot, first full run); own row it_headroom 87 mV (ss_cold).
    * - R3-1
-     - Shunt opening one clock before rst stored an 18.6 mV offset at tt; eight clocks were shown to leave 6 to 14% of it, more at fast and 1.32 V.
+     - Shunt opening one clock before rst stored an 18.6 mV offset at tt; eight clocks were found to leave 6 to 14% of it, more at fast and 1.32 V.
      - minor
      - Shunt opens NS = 16 clocks before rst, with no cost in wake time.
      - reset bench: nominal offset 2.7 mV at eight clocks (``signoff sim``, tt, no mismatch); offset row 19.3 mV at eight clocks and 14.7 mV at sixteen (worst of 120 samples); the sequencer bench checks the sixteen clocks.
    * - R3-2
      - The clock gate and the en synchronizer switch in SLEEP, about 2.2 uA against the 100 nA power-down stretch.
      - minor
-     - None yet. The sleep bench measures the frontend alone, 13.8 nA (ss_hot) and 223 nA (ff_hot), and the stretch row is missed there anyway.
-     - sleep bench; the whole-channel sleep current is not measured yet.
+     - None in the first cut, whose sleep bench measured the frontend alone, 13.8 nA (ss_hot) and 223 nA (ff_hot), so the stretch row was missed there anyway. Revision 2 took it up (DR-15, RV-5).
+     - sleep bench; the first cut did not measure the whole channel's sleep current.
    * - R3-3
      - Noise figure at ss_hot over the row on the schematic, with about 0.1 dB more expected from extracted gate wiring.
      - major
-     - Three attempts recorded in the failure notes; the row stays pending with 5.57 dB.
+     - Three attempts recorded in the failure notes. The row stood in the pending list with 5.57 dB until revision 2 met it (DR-10).
      - noise row.
 
 Revision 2
 ----------
 
-Revision 2 spends the power on M1 and I1 and moves the noise figure's reference to a 290 K source. Its plan was reviewed before it was built (DR-10 to DR-15). The circuit as built departs from that plan: it has no level-shifted reset point, a wider and shorter M1, R of 5.0 kOhm and RL of 120 kOhm, a 1 uA PMOS bias branch and larger mirror devices, for the reasons in the failure notes. That changed design was given to one reviewer with the specification, who worked cases through it by reading and hand calculation and found RV-1 to RV-5. Figures in this table are from the CI run of ``signoff run signoff/lna.toml`` on this commit, with the core extracted wherever a bench instantiates it, unless a row names another run.
+Revision 2 spends the power on M1 and I1 and moves the noise figure's reference to a 290 K source. Its plan was read before it was built, with cases worked by hand, which found DR-10 to DR-15. The circuit as built departs from that plan: it has no level-shifted reset point, a wider and shorter M1, R of 5.0 kOhm and RL of 120 kOhm, a 1 uA PMOS bias branch and larger mirror devices, for the reasons in the failure notes. A reading of that changed design against the specification, with cases worked by hand, found RV-1 to RV-5. Figures in this table are from ``signoff run signoff/lna.toml`` on commit 364d80a, with signoff's own extraction of the core wherever a bench instantiates it, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - Failing case
      - Severity
      - Fix, or reason for none
-     - Covered by, with this revision's figure
+     - Test or run, with its figure
    * - DR-10
      - The noise figure was referred to the element at the die temperature, 0.54 dB low at ss_hot, and an instance ``temp=`` on the element computes its noise 27 K too hot.
      - major
@@ -106,7 +106,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - A level shift switched with rst slowed the reset and added offset.
      - major
      - No level shift at all. A permanent one, tried first, still slowed the reset with Cs on the gate (time constant 0.55 to 0.65 us at ss_cold) and left 8.4 mV of offset with no mismatch (failure notes).
-     - offset row, 30 samples: 14.96 mV at worst (ss_cold, extracted); wake row at both gain settings: 2.546 us at worst (CI run of commit 78e5c41).
+     - offset row, 30 samples: 14.96 mV at worst (ss_cold, extracted); wake row at both gain settings: 2.546 us at worst.
    * - DR-12
      - The new current split, the clock pin's load and the clock gate's inner nodes took the power to the row.
      - major
@@ -121,22 +121,22 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - I1's and M1's margins were DC figures; the x swing at the signal peak took I1 below saturation at ff_hot.
      - major
      - Margins at the signal peak are own rows, I1's degeneration set at 100 mV for the ff and wcs crossings (RV-3), M1 0.2 um long.
-     - own rows i1_headroom 41.3 mV (ff_hot), m1_headroom 76.2 mV (ff_hot), it_headroom 38.9 mV (ss_cold), schematic blocks with the drawn core's wiring; ``make crossings``: 26.5 mV at worst for I1 (ff, 1.08 V, 70 C).
+     - own rows i1_headroom 41.3 mV (ff_hot), m1_headroom 76.2 mV (ff_hot), it_headroom 38.9 mV (ss_cold), schematic blocks with the drawn core's wiring; ``make crossings`` on commit 9ecac92: 26.5 mV at worst for I1 (ff, 1.08 V, 70 C), schematic. Its fast-PMOS crossing was fast NMOS (DR-18).
    * - DR-15
      - The sleep figure left out the bias pin and the logic.
      - major
      - A series switch at the bias pin opens in sleep, and the sleep bench runs the whole channel with the clock running, counting vdd, the bias pin and the clock pin.
-     - sleep stretch row 564 nA (ff_hot) and 104 nA (ss_hot), missed and printed; the bias pin 2.5 nA at ff_hot and 0.04 nA at ss_hot, the clock pin 140 nA and 94 nA (extracted).
+     - sleep stretch row 565.5 nA (ff_hot) and 105.2 nA (ss_hot), missed and printed; the bias pin 2.51 nA at ff_hot and 0.037 nA at ss_hot, the clock pin 141 nA and 95 nA (extracted).
    * - RV-1
      - An AND-type hold gate lets the enable change while the clock is high: the timing flow would report the gated-clock check about 9 ns negative, and the edge into READY is cut to 0.3 to 0.7 ns.
      - fatal
      - The hold gate is an OR of clk, not-en and READY (sg13g2_or3_1), which parks the clock high. READY changes while the clock is high and en rising can only pull the gate's output low.
-     - sequencer bench, failures 0; the flow's slack rows come with the OpenROAD flow and are pending.
+     - sequencer bench, failures 0. The OpenROAD flow's rows are met with a 5% derate: setup slack 5.714 ns (slow) and 5.825 ns (fast), hold slack 0.427 ns (slow) and 0.111 ns (fast).
    * - RV-2
      - The offset sigma was read from absolute values; the reset stores neither M3's nor RL's mismatch, for a sigma of 7.6 to 11.5 mV by hand.
      - major
-     - A regression of 30 samples on each device's threshold draw confirmed M3 (2.3 mV a mV) and M1 (2.6 mV a mV) as the main terms and M2 as stored (0.1 mV a mV). The M2 and M3 unit finger is now 2.1u/2.8u, which took the signed sigma from 7.6 to 6.0 mV.
-     - offset row, 30 samples at every corner: 14.96 mV at worst (ss_cold, extracted).
+     - A regression of 30 samples on each device's threshold draw showed M3 (2.3 mV a mV) and M1 (2.6 mV a mV) as the main terms and M2 as stored (0.1 mV a mV). Commit 771f449 gave M2 the 2.1u/2.8u unit finger of M3, which took the signed sigma from 7.6 to 6.0 mV (reset bench, 30 samples).
+     - offset row, 30 samples at every corner: 14.96 mV at worst (ss_cold, extracted). The datasheet now gives the signed sigma at each corner (R4-2).
    * - RV-3
      - I1 lost its headroom with ff devices and wcs resistors at 70 C, because the degeneration drop follows the resistor corner and x does not.
      - major
@@ -146,9 +146,79 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
      - The gain did not close by hand by about 3 dB.
      - minor
      - None needed. A breakdown at ff_hot showed the loss in the follower pair: (ta - tb)/ga is 0.69 at 2 MHz, because M1 at 0.2 um leaves the follower loop a gain of about 3.4. The attenuator (0.90), the mirror (0.52) and RL agree with the hand figures.
-     - gain row on the extracted core, both configurations: 21.20 dB (lna) and 21.20 dB (core), both at ff_hot.
+     - gain row on the extracted core, both configurations: 21.20 dB (lna) and 21.20 dB (core), both at ff_hot (CI run of commit 78e5c41).
    * - RV-5
      - The sleep stretch cannot be met while the clock runs: a cell input on the clock pin alone draws 77 to 168 nA at 50 MHz.
      - minor
-     - None. The row is a stretch row and is printed as missed; stopping the clock at its source in sleep would meet it.
+     - None. The row is a stretch row and is printed as missed. Stopping the clock at its source in sleep was not simulated, and the figures of DR-15 less the clock pin's share still leave about 420 nA at ff_hot.
      - sleep stretch row, as for DR-15.
+
+Revision 3
+----------
+
+The release of revision 2, which met every row on the extracted core, was read again part by part (circuits and benches, layout, model and flow, documents), with single runs outside the project, which found DR-16 to DR-20 and the lesser points R4-1 to R4-6. Figures in this table are from ``signoff run signoff/lna.toml`` on commit @FIG:final_commit@, on the project's own extraction of the core wherever a bench instantiates it, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, with its figure
+   * - DR-16
+     - signoff's extraction sets the kit's pre_layout = 0 on every MOS, and Magic's capacitance extraction does not see a gate's capacitance to its own contacts, so the extracted pad capacitance read 65.7 fF at tt against 71.0 fF on the schematic (commit 364d80a).
+     - major
+     - Sign-off on the project's own extraction (Magic, capacitance only, pre_layout = 1, each device's parallel fingers merged), the conservative side, with the pad capacitance of both extractions printed and a 'tool:' row in the pending list.
+     - every row on that netlist. Pad capacitance at tt: @FIG:cin_signed_tt@ fF signed off, @FIG:cin_schematic_tt@ fF on the schematic and @FIG:cin_bracket_tt@ fF on signoff's extraction (``make datasheet``, README and datasheet); @FIG:cin_order@. Gain row @FIG:gain_min@ dB (@FIG:gain_min_corner@), noise row @FIG:nf_ss_hot@ dB (ss_hot).
+   * - DR-17
+     - The model's third-order term ignored its deck's output load, it had no second-order term, and no row held its noise, pad capacitance or distortion: a doubled en² and a flipped a3 left both model rows met.
+     - major
+     - The load taken out of both tones, a second-order term, and rows for the noise figure (0.3 dB), pad capacitance (5 fF) and THD (1 dB) against transistor runs at every corner.
+     - rows model_noise_figure @FIG:model_nf_error_worst@ dB, model_input_capacitance @FIG:model_cin_error_worst@ fF and model_thd @FIG:model_thd_error_worst@ dB at their worst corners; the fit test with a load pole in ``tests/test_model_fit.py``; on copies of ``model/lna.va`` at tt, en² doubled gave model_noise_figure @FIG:mutation_en2_nf_error@ dB and a3 flipped gave model_thd @FIG:mutation_a3_thd_error@ dB (model bench, ``signoff sim``, not committed).
+   * - DR-18
+     - The crossings table's fast-PMOS crossing ran fs, which the kit's corner library marks as fast NMOS and slow PMOS.
+     - major
+     - sf at 70 C with wcs resistors and capacitors, at 1.08 and 1.32 V, added to ``bench/crossings.toml``, and fs labelled as what it is.
+     - ``make crossings`` on commit @FIG:crossings_commit@: @FIG:crossings_sf_result@.
+   * - DR-19
+     - The documents gave figures that no current run makes (DR-15's sleep figures, a noise figure pending with 5.57 dB), the README's Extracted columns held margins and phase margins from schematic blocks, a datasheet generator that printed met for every row passed every test, and the run label came from ``git describe`` when the datasheet was made.
+     - major
+     - Past tense with each figure's run and commit, a Sign-off netlist column that names schematic with the drawn wiring, the run's label written beside the run when it is made and read from there, known-answer tests of the Status and Limit columns of both tables, and the datasheet's text as a document whose tables the script fills between markers.
+     - ``tests/test_datasheet.py``: on copies of ``doc/datasheet.py``, a Status column of met for every row failed @FIG:mutation_met_tests@ of its tests, and ≤ printed for ≥ failed @FIG:mutation_limit_tests@; a run without its ``made_by.txt`` fails the datasheet.
+   * - DR-20
+     - The small-signal decks held the gates at 0 V through 100 MOhm during the wake, so the gates drooped 3 to 4 mV before they were read.
+     - minor
+     - Holds open during the wake and set to the level read at release.
+     - ac, noise, headroom and loop rows rerun at the four corners; gate_shift_mv at tt @FIG:gate_shift_before_tt@ mV before and @FIG:gate_shift_after_tt@ mV after (``signoff sim``, ac bench).
+   * - R4-1
+     - The README and the datasheet said that the reset stores the follower offset. It stores M2's, while M1's and M3's reach the output at about 2.6 and 2.3 mV per mV (RV-2's regression).
+     - minor
+     - Text corrected in both.
+     - none beyond the regression of RV-2.
+   * - R4-2
+     - An array of thousands of channels meets the offset's tail, which the worst of 30 samples a corner does not show.
+     - minor
+     - The datasheet gives the signed mean and standard deviation at each corner and the standard deviations from the mean to the 25 mV limit.
+     - known-answer test in ``tests/test_datasheet.py``; standard deviation @FIG:offset_sigma_worst@ mV at worst (@FIG:offset_sigma_worst_corner@), @FIG:offset_distance_least@ standard deviations to the limit at the nearest corner.
+   * - R4-3
+     - The reset freezes the gates' noise at release, which the mismatch samples do not hold, because ngspice devices are silent in a transient.
+     - minor
+     - The reset_noise bench estimates it with .noise, printed at each corner beside the offset in the datasheet, with no row.
+     - reset_noise bench: @FIG:reset_noise_output_worst@ mV rms at the output and @FIG:reset_noise_gate_worst@ uV rms at the gates (@FIG:reset_noise_worst_corner@), an estimate from .noise.
+   * - R4-4
+     - The loop bench checked the reset loop with the shunt closed only, while a high-gain wake spends its last 16 clocks of reset with the shunt open.
+     - minor
+     - The loop bench checks both shunt states, and pm_reset_deg takes the worse.
+     - stability_reset row @FIG:pm_reset_worst@ deg (@FIG:pm_reset_worst_corner@); shunt open @FIG:pm_reset_shunt_open_worst@ deg at worst, in the results table.
+   * - R4-5
+     - With rst_n and en both high at power-up, the flops start at random, and a start with ready high holds its own clock.
+     - minor
+     - The datasheet's integration notes require rst_n or en low at power-up.
+     - none. The reset test powers up with rst_n low only.
+   * - R4-6
+     - The README's set-up did not show the two main commands first, the Python packages were not pinned, and some documents said 'reviewed', 'confirmed' or 'covered by' where that was not done in full.
+     - minor
+     - ``make typical`` and ``make test`` shown first with what they print and how long they take, ``requirements.txt`` pinned, and the documents say what was run.
+     - ``make venv`` from the pinned ``requirements.txt`` in a fresh venv, ``pip freeze`` equal to the pins.

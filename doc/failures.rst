@@ -1,17 +1,17 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the design, with its cause and the fix now in the design. Figures are from schematic runs with ``signoff sim`` unless a line says otherwise. The noise figures of the first cut below were read against the element at the die temperature. Against a 290 K source, as the noise figure is defined, the first cut reads 5.41 dB at tt and 6.11 dB at ss_hot.
+Each entry is a failure met while building the design, with its cause and the fix that it got. Where a later change replaced a fix, the entry says so, and sizes and figures are those of their time. Figures are from schematic runs with ``signoff sim`` unless a line says otherwise. The noise figures of the first cut below were read against the element at the die temperature. Against a 290 K source, as the noise figure is defined, the first cut read 5.41 dB at tt and 6.11 dB at ss_hot.
 
 Gate level moved by the small-signal operating point
 -----------------------------------------------------
 
-An ``.op`` with the reset switches open put the gates about 160 mV below their wake level at ss_cold, although each gate was tied through 1 GOhm to a source at the right voltage. In an ``.op`` the shunt capacitor's top plate floats and settles near 0 V, so the off shunt switch (16 um wide, VGS near 0) sees the full gate voltage across it and leaks about 160 pA. In the real channel the plate is left at the gate's level when the shunt opens, and the switch sees no voltage. The ac, noise, loop and thd benches now wake the frontend in a transient first, then hold both the gate and the plate of each side at the gate voltage found there, through 100 MOhm (``bench/hold.inc``). The ac bench prints ``gate_shift_mv``, the held gate against the wake level.
+An ``.op`` with the reset switches open put the gates about 160 mV below their wake level at ss_cold, although each gate was tied through 1 GOhm to a source at the right voltage. In an ``.op`` the shunt capacitor's top plate floats and settles near 0 V, so the off shunt switch (16 um wide, VGS near 0) sees the full gate voltage across it and leaks about 160 pA. In the real channel the plate is left at the gate's level when the shunt opens, and the switch sees no voltage. The ac, noise, loop and thd benches were then changed to wake the frontend in a transient first, and to hold both the gate and the plate of each side at the gate voltage found there, through 100 MOhm (``bench/hold.inc``). The ac bench prints ``gate_shift_mv``, the held gate against the wake level.
 
 THD tone too large at the pad
 -----------------------------
 
-The first thd deck scaled its source from an ``.ac`` at a plain ``.op`` and put 32 mV peak at the pad instead of 20 mV, because the floating gates left the input in a different state. The deck now takes the pad-to-source ratio from an ``.ac`` after a real wake with the gates held, and releases the holds (1e15 Ohm) for the tone run. The pad then reads 19.98 mV peak at tt.
+The first thd deck scaled its source from an ``.ac`` at a plain ``.op`` and put 32 mV peak at the pad instead of 20 mV, because the floating gates left the input in a different state. The deck was changed to take the pad-to-source ratio from an ``.ac`` after a real wake with the gates held, and to release the holds (1e15 Ohm) for the tone run. The pad then read 19.98 mV peak at tt (commit cf7c0a2).
 
 Systematic offset from the shunt opening one clock before rst
 -------------------------------------------------------------
@@ -27,27 +27,27 @@ The noise figure misses the 5.5 dB row at ss_hot. Three attempts are recorded he
 #. M1 and I1 at 8 uA: 5.35 dB at tt and 5.61 dB at ss_hot with a 24 um It, then 5.31 dB at tt and 5.57 dB at ss_hot once It was 11 fingers of the bias unit (44.2 uW at tt).
 #. I1's degeneration raised from 6.25 to 8.3 kOhm to quieten its noise current: 5.67 dB at ss_hot. This attempt measured the wrong thing. The bias unit's resistor was left at 50 kOhm, so I1's current fell along with the change and the run did not show what more degeneration alone would give.
 
-A wider M1 does not help, since at 8 uA it already runs at a gm/Id of 22.6, close to the weak-inversion limit, and its Miller capacitance would cost attenuation. The figure at ss_hot stays listed in ``signoff/pending`` with 5.57 dB.
+At 8 uA and 0.3 um, M1 already ran at a gm/Id of 22.6, close to the weak-inversion limit, so a wider M1 was not tried then, because its Miller capacitance would cost attenuation. The noise figure row stood in ``signoff/pending`` with 5.57 dB at ss_hot until revision 2, which moved the reference to a 290 K source and met the row with more current in M1 and I1 and a wider, shorter M1 (Revision 2: noise figure against a 290 K source, below).
 
 Mirror ratio of It off by 8%
 ----------------------------
 
-A 24 um It against a 2 um bias unit, with degeneration resistors at a 13:1 ratio, gave 13.5 uA instead of 12.5 uA and pushed the typical supply current to 40.6 uA (48.7 uW). It is now 11 fingers of exactly the bias unit with an 11:1 resistor ratio, 11.8 uA at tt.
+A 24 um It against a 2 um bias unit, with degeneration resistors at a 13:1 ratio, gave 13.5 uA instead of 12.5 uA and pushed the typical supply current to 40.6 uA (48.7 uW). It was then made 11 fingers of exactly the bias unit with an 11:1 resistor ratio, 11.8 uA at tt. Revision 2 made It 58 units of the PMOS bias diode's unit, for about 15 uA.
 
 I1 near triode at ff_hot
 ------------------------
 
-With 0.1 V of I1 degeneration and M2 in deep weak inversion, x sat at 0.22 V at ff_hot and left I1 with 36 mV above saturation before any signal swing. The x level spreads by about 0.13 V over the corners because it is M2's VGS, so we cut I1's degeneration to about 0.05 V and raised M2's to about 0.07 V. The ac bench prints ``i1_margin_mv`` and ``it_margin_mv`` at every corner as rows of the project's own.
+With 0.1 V of I1 degeneration and M2 in deep weak inversion, x sat at 0.22 V at ff_hot and left I1 with 36 mV above saturation before any signal swing. The x level spreads by about 0.13 V over the corners because it is M2's VGS, so we cut I1's degeneration to about 0.05 V and raised M2's to about 0.07 V, and the ac bench printed ``i1_margin_mv`` and ``it_margin_mv`` at every corner as rows of the project's own. Revision 2 took these margins at the signal peak, which the headroom bench now prints, and I1's degeneration is 100 mV since commit 771f449 (I1 out of headroom at the crossings, below).
 
 Time step too small during the wake
 -----------------------------------
 
-The whole-channel wake at gain_lo = 0 stopped at 2.2 us with "timestep too small" at node ibias under trapezoidal integration. All benches now run with ``method=gear`` from the ``[spice]`` section of ``signoff/lna.toml``, and the same run then completes.
+The whole-channel wake at gain_lo = 0 stopped at 2.2 us with "timestep too small" at node ibias under trapezoidal integration. All benches then ran with ``method=gear`` from the ``[spice]`` section of ``signoff/lna.toml``, and the same run completed.
 
 Reset-state loop gain near one at the first break
 --------------------------------------------------
 
-The first loop bench joined the reset switch to the M1-drain side of its xd to xg break. In RESET that leaves the loop through the closed switch unbroken, so the probe only saw M2 working into the degeneration resistor, whose far end is held by the other half. The loop gain came out close to one, peaked at -0.035 dB at ss_hot and had no unity crossing there, and the run was void. The switch now joins the M2 side of the break, which cuts both loops. The reset-state loop then crosses unity near 1 MHz with 106 to 127 deg of margin at the four corners (``signoff sim``, loop bench, schematic).
+The first loop bench joined the reset switch to the M1-drain side of its xd to xg break. In RESET that leaves the loop through the closed switch unbroken, so the probe only saw M2 working into the degeneration resistor, whose far end is held by the other half. The loop gain came out close to one, peaked at -0.035 dB at ss_hot and had no unity crossing there, and the run was void. The switch now joins the M2 side of the break, which cuts both loops. The reset-state loop then crossed unity near 1 MHz with 106 to 127 deg of margin at the four corners (``signoff sim``, loop bench, schematic, commit cf7c0a2).
 
 Time step too small at the bond wire
 -------------------------------------
@@ -57,14 +57,14 @@ Three whole-channel runs of the first full sign-off run stopped with "timestep t
 Shunt advance raised from eight to sixteen clocks
 --------------------------------------------------
 
-A review of the changed sequence pointed out that the closed reset loop holds the gate through about 1/gm2 (10 to 40 kOhm), not a short, so the pad-side recovery after the shunt opens is slower (50 to 70 ns) than the element's own time constant. Eight clocks left 6 to 14% of the one-clock error, which grows with the switch overdrive at fast and 1.32 V. The shunt now opens NS = 16 clocks (320 ns) before rst, which costs no wake time because RESET keeps its 100 cycles.
+The reading of the changed sequence (R3-1 in the design review) pointed out that the closed reset loop holds the gate through about 1/gm2 (10 to 40 kOhm), not a short, so the pad-side recovery after the shunt opens is slower (50 to 70 ns) than the element's own time constant. Eight clocks left 6 to 14% of the one-clock error, which grows with the switch overdrive at fast and 1.32 V. The shunt now opens NS = 16 clocks (320 ns) before rst, which costs no wake time because RESET keeps its 100 cycles.
 
 Time step too small at a clock edge
 -----------------------------------
 
 With the bond damped, the whole-channel wake at tt and gain_lo = 0 still stopped at a clock edge in RESET (1.53 us), this time at node ibias, and so did the function bench at ss_cold. Gear integration alone did not clear it, and maxord = 2 had not cleared the earlier bond-wire stall either. The ``rshunt=1e12`` option, which puts 1 TOhm from every node to ground, took the same run past that edge in the same time. Runs with reltol = 1e-4 and with trtol = 1 were slower and were stopped before they reached it. It adds 0.3 pA at the gate level, 40 uV over the 120 us window on Ca + Cg and equal on both sides, so it is kept in the ``[spice]`` options of ``signoff/lna.toml``.
 
-Even with ``rshunt``, the next full run lost four of the twelve whole-channel runs the same way, each at a 0.2 ns clock edge or at the rst edge (tt and ss_hot, nodes el, ibias and the bench clock buffer's inner node). Raising itl4 to 100 did not move the failure, and 0.5 ns edges, or looser tolerances alone, only moved it to another edge. A real load at each bench driver input (the kit buffers had been fed through 1 kOhm into their own 2 fF alone) cleared the two runs we reran, but the next full run still lost four, at clock edges again. A function run that stopped at 0.79 us at ss_hot went past 1 us with trapezoidal integration, with first-order gear and with trtol = 1, and stopped at the same point with second-order gear, with or without a larger gmin. First-order gear then lost six of the twelve in the next full run, again at clock edges, and second-order gear with the KLU solver stopped a typical function run at 0.66 us. Trapezoidal integration took the three runs that had failed last past their failing edges, but in the full run it lost six of the eight wake runs while keeping three of the four function runs. Replacing every rppd with a plain resistor left the same ss_cold wake failure at the same instant, so the kit's resistor model is not the cause. The runs are repeatable, so each deck keeps the integration that completed most of its runs: the wake deck second-order gear (seven of eight), the function deck trapezoidal (three of four). Both use abstol = 100 pA and vntol = 10 uV, the logic inputs have 0.5 ns edges (2.5% of the 20 ns period) and 10 fF of wiring at each bench driver, and ``lna`` carries 5 fF of estimated wiring on bias_en, rst and shunt. The integration method also moves the power figure, 44.20 uW at tt with gear and 44.85 uW with trapezoidal integration, which is how the function deck now runs. The cause was not found. It sits with the MOS devices of the whole channel at clock edges, since the frontend benches, which have no clock, never stop. Both whole-channel decks now run second-order gear with reltol = 3e-4 and the default abstol and vntol (``bench/lna_inputs.inc``), which completed all twelve runs at the four corners in both full CI runs with the core extracted (commits 771f449 and 78e5c41).
+Even with ``rshunt``, the next full run lost four of the twelve whole-channel runs the same way, each at a 0.2 ns clock edge or at the rst edge (tt and ss_hot, nodes el, ibias and the bench clock buffer's inner node). Raising itl4 to 100 did not move the failure, and 0.5 ns edges, or looser tolerances alone, only moved it to another edge. A real load at each bench driver input (the kit buffers had been fed through 1 kOhm into their own 2 fF alone) cleared the two runs we reran, but the next full run still lost four, at clock edges again. A function run that stopped at 0.79 us at ss_hot went past 1 us with trapezoidal integration, with first-order gear and with trtol = 1, and stopped at the same point with second-order gear, with or without a larger gmin. First-order gear then lost six of the twelve in the next full run, again at clock edges, and second-order gear with the KLU solver stopped a typical function run at 0.66 us. Trapezoidal integration took the three runs that had failed last past their failing edges, but in the full run it lost six of the eight wake runs while keeping three of the four function runs. Replacing every rppd with a plain resistor left the same ss_cold wake failure at the same instant, so the kit's resistor model is not the cause. The runs are repeatable, so each deck keeps the integration that completed most of its runs: the wake deck second-order gear (seven of eight), the function deck trapezoidal (three of four). Both use abstol = 100 pA and vntol = 10 uV, the logic inputs have 0.5 ns edges (2.5% of the 20 ns period) and 10 fF of wiring at each bench driver, and ``lna`` carries 5 fF of estimated wiring on bias_en, rst and shunt. The integration method also moved the power figure, 44.20 uW at tt with gear and 44.85 uW with trapezoidal integration, which is how the function deck ran then. The cause was not found. It sits with the MOS devices of the whole channel at clock edges, since the frontend benches, which have no clock, never stop. Both whole-channel decks now run second-order gear with reltol = 3e-4 and the default abstol and vntol (``bench/lna_inputs.inc``), which completed all twelve runs at the four corners in both full CI runs with the core extracted (commits 771f449 and 78e5c41).
 
 Resistor body tied to vdd
 -------------------------
@@ -83,7 +83,7 @@ Referred to the element as a 290 K source, the first cut reads 6.11 dB at ss_hot
 #. R from 5.7 to 5.0 kOhm: 5.00 dB at ss_hot, with the gain up by 0.9 dB and THD at -46.9 dBc or better.
 #. The level shift removed. The wider, shorter M1 lowers VSG1, and It's degeneration drops to 45 mV, so It keeps 26 mV at the signal peak at ss_cold without it. The reset then settles with a time constant of about 0.25 us, and the nominal offset fell to 0.3 mV. This gave 4.94 dB at ss_hot.
 
-The kept design reads 4.37 dB at tt and 5.00 dB at ss_hot (``signoff sim``, schematic).
+The design kept then read 4.37 dB at tt and 5.00 dB at ss_hot (``signoff sim``, schematic, commit 6f7ef57). Commit 771f449 later set I1's degeneration to 100 mV and resized M2 and M3, and the schematic run of commit 364d80a read 4.411 dB at tt and 5.045 dB at ss_hot (``make schematic-run``).
 
 PMOS bias branch too slow at 0.25 uA
 ------------------------------------
@@ -98,12 +98,12 @@ With Mmn at the 1 um length of the NMOS diode, its drain at pb (0.8 V at ff_hot,
 Offset from small M2 and M3
 ---------------------------
 
-With M2 at 2u/1u and M3 at 1u/1u, the 30-sample reset run at tt gave 37.2 mV at worst (sigma 14.8 mV). Their threshold mismatch reaches the output as a current error of M3, which the reset does not store. At 3u/2u and 1.5u/2u, with 5.2 and 10.4 kOhm of degeneration, the same run gives 17.3 mV at worst (sigma 4.9 mV), and the follower loop's unity-gain frequency falls from about 70 MHz to 27 to 38 MHz.
+With M2 at 2u/1u and M3 at 1u/1u, the 30-sample reset run at tt gave 37.2 mV at worst (sigma 14.8 mV). Their threshold mismatch reaches the output as a current error of M3, which the reset does not store. At 3u/2u and 1.5u/2u, with 5.2 and 10.4 kOhm of degeneration, the same run gave 17.3 mV at worst (sigma 4.9 mV), and the follower loop's unity-gain frequency fell from about 70 MHz to 27 to 38 MHz. Commit 6f7ef57 made M3 2.1u/2.8u. A regression of the offset samples on each device's threshold draw then showed M1 and M3 as the main terms and M2 as stored (RV-2 in the design review), and commit 771f449 gave M2 the same unit finger, two of them.
 
 I1 out of headroom at the crossings
 -----------------------------------
 
-With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. At 110 mV the worst crossing (ff at 70 C and 1.08 V) left 21.6 mV, at a cost of 0.05 dB of noise figure at ss_hot against 140 mV. A review then asked for more room at that crossing, and I1 now has 100 mV, which leaves 26.5 mV there (``make crossings``, schematic). The noise cost of the last step from 110 to 100 mV was not run on its own; the noise rows of the full run include it.
+With 140 mV of I1 degeneration, I1 kept 13.5 mV above saturation at the signal peak at ff_hot, and with 125 mV the crossing of ff devices with wcs resistors gave 7 mV, because the degeneration drop grows with the resistor corner while x does not. At 110 mV the worst crossing (ff at 70 C and 1.08 V) left 21.6 mV, at a cost of 0.05 dB of noise figure at ss_hot against 140 mV. RV-3 in the design review asked for more room at that crossing, and I1 now has 100 mV, which left 26.5 mV there (``make crossings``, schematic, commit 9ecac92). The noise cost of the last step from 110 to 100 mV was not run on its own; the noise rows of the full run include it.
 
 Sequencer clock hold gate
 -------------------------
@@ -142,7 +142,7 @@ What was tried:
 
 What was kept: the function deck measures six periods of its tone after one settling period (1 us, 50 clock periods) instead of ten after three (1.86 us), still from 0.1 us after ready; the wake deck stops 5.1 us after rst falls instead of 5.25 us; and the reset deck stops 1.5 us after release and averages the offset over its last 0.5 us instead of 2.0 to 2.5 us in a 5.2 us run. Over the 30 samples at tt the reset change moved no offset by more than 1.2 uV (worst 14.237 mV before, 14.236 mV after, ``signoff sim``). The function and wake changes move no time step before the new end, since both decks fix their step limit, so those runs are the same up to there.
 
-The sleep deck, whose two runs start among the function runs, now averages over 0.4 to 0.8 us instead of 1.2 to 1.6 us (20 clock periods either way): 564.05 nA against 564.16 nA at ff_hot and 102.7 nA against 104.0 nA at ss_hot (``signoff sim``, extracted core), in half the run time.
+The sleep deck, whose two runs start among the function runs, was then made to average over 0.4 to 0.8 us instead of 1.2 to 1.6 us (20 clock periods either way): 564.05 nA against 564.16 nA at ff_hot and 102.7 nA against 104.0 nA at ss_hot (``signoff sim``, extracted core), in half the run time.
 
 With the function, wake and reset changes, ``.ci/run`` on a clean clone of commit 78e5c41 took 1727 s on this machine's 8 cores, against 2080 s before, and completed every run.
 
@@ -155,7 +155,7 @@ On a slower machine, ``signoff run signoff/lna.toml`` on commit 5719efe took 315
 - with the extracted core's parallel fingers merged into one device each (266 MOS devices to 19, same capacitors): 296 s;
 - with both: 254 s.
 
-Neither is kept. Together they cut 29%, which still leaves the run well over 30 minutes on that machine. KLU had stopped a function run before (the integration notes above), so it needs the twelve whole-channel runs repeated first. A merged core would replace the sign-off's extraction with a netlist of the project's own. On that machine ``.ci/run`` takes longer than the 30 minutes that CI aims at, and ``signoff/pending`` says so.
+Neither was kept then. Together they cut 29%, which still left the run well over 30 minutes on that machine. KLU had stopped a function run before (the integration notes above), so it needs the twelve whole-channel runs repeated first. A merged core would replace the sign-off's extraction with a netlist of the project's own. On that machine ``.ci/run`` took longer than the 30 minutes that CI aims at, and a row of ``signoff/pending`` was added for it.
 
 With the hour-long time-out, ``signoff run signoff/lna.toml`` on commit 364d80a passed on that machine in 3392 s. The wake runs took 1499 to 1948 s (ff_hot the longest) and the function runs 1068 to 1203 s. ``.ci/run`` on a clean clone of commit 1675af7 then passed there in 3303 s.
 
@@ -165,8 +165,8 @@ Model fit against the whole path
 Each of these was met while the model bench was brought to agree with the whole-path run at 7 MHz (``signoff sim`` on the model bench, core extracted).
 
 - The first fit drove gate a from a source and held gate b on another, and read the core's gain as the gate-to-output transfer. The model then gave 0.33 dB more gain than the whole path at tt. In the channel the reference gate is held only by its attenuator, about 0.8 pF, and the follower pair couples about 35 fF from one gate to the other, so the reference gate follows the input by about 4%. The core bench now records the current into the quiet gate as well, and the model carries that coupling as a capacitor between the gates. The error at tt fell to 0.04 dB.
-- With the gate on an ideal source, the input noise at the gate came out about 11% higher in power than the core gives on its capacitive gates, and the model's noise figure read 4.70 dB at tt against the noise bench's 4.40 dB. The noise and the tone for the third-order term now come from the core with its gates on the fitted attenuator capacitance, and the model reads 4.34 dB.
-- The shunt branch was first a plain capacitance fitted over 2 to 12 MHz. At ss_cold the shunt switch has about 470 Ohm, a fifth of a radian with 11 pF at 7 MHz, and the lower setting then read 0.33 dB too much gain. The branch is now the switch's resistance in series with the capacitor, fitted from the closed less the open admittance, and ss_cold reads 0.03 dB.
+- With the gate on an ideal source, the input noise at the gate came out about 11% higher in power than the core gives on its capacitive gates, and the model's noise figure read 4.70 dB at tt against the noise bench's 4.40 dB. The noise and the tone for the third-order term were then taken from the core with its gates on the fitted attenuator capacitance, and the model read 4.34 dB.
+- The shunt branch was first a plain capacitance fitted over 2 to 12 MHz. At ss_cold the shunt switch has about 470 Ohm, a fifth of a radian with 11 pF at 7 MHz, and the lower setting then read 0.33 dB too much gain. The branch was made the switch's resistance in series with the capacitor, fitted from the closed less the open admittance, and ss_cold then read 0.03 dB.
 
 Sequencer die size
 ------------------

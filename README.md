@@ -2,7 +2,7 @@
 
 cutwater-echo is the receive low-noise amplifier of one channel of a 2-D ultrasound probe ASIC in IHP SG13G2, built as a hard macro so that thousands of channels can share one probe. It takes one 7 MHz piezoelectric element (450 fF parallel to 32 kOhm) through a capacitive attenuator into a transconductor linearized by flipped voltage followers, and delivers a differential voltage across two resistor loads at about 38 uA from 1.2 V.
 
-There is no continuous common-mode loop. During a short reset after wake-up, MOS switches tie each follower's x node to its own gate, so the gate capacitors store the operating point and the follower offset. The switches then stay open for the 120 us receive window. A small sequencer, clocked at 50 MHz, steps the channel from enable through bias-on and reset to ready.
+There is no continuous common-mode loop. During a short reset after wake-up, MOS switches tie each follower's x node to its own gate, so the gate capacitors store the operating point. The stored level takes up the offset of M2, whose gate is x, but not the offsets of M1 and M3, which reach the output at about 2.6 and 2.3 mV per mV of threshold mismatch (a regression of 30 mismatch samples of the reset testbench on each device's threshold draw, before commit 771f449). The switches then stay open for the 120 us receive window. A small sequencer, clocked at 50 MHz, steps the channel from enable through bias-on and reset to ready.
 
 ```
             bond 1 nH            +------------+   ga   +-------------------------------+
@@ -67,17 +67,17 @@ The sequencer's rows, from the same run, have no process corner. The OpenROAD fl
 
 <!-- End of the generated results. -->
 
-The crossings of the ranges (slow and cold, fast and hot at 1.08 V, fs and ff at 70 C with wcs resistors, passives against transistors) are in `doc/crossings.rst`, from `make crossings` on commit 9ecac92, whose circuits are those of this revision: every row met, with I1's margin 26.5 mV at worst (ff, 1.08 V, 70 C, bcs passives).
+The crossings of the ranges (slow and cold, fast and hot at 1.08 V, fs, sf and ff at 70 C with wcs resistors, passives against transistors) are in `doc/crossings.rst`, which names its run. In `make crossings` on commit @FIG:crossings_commit@, @FIG:crossings_result@.
 
-The drawn core passes its own configuration, `signoff run signoff/core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of 31 devices and 10 ports, and the gain row on the extracted core. It is 75.2 x 80.47 um (6051 um²).
+The drawn core has its own configuration, `signoff/core.toml`, which `signoff run` passed in the CI run of commit 1675af7: zero DRC errors in the kit's KLayout deck, an LVS match (31 devices and 10 ports, unchanged since commit 771f449 drew the core) and the gain row on the extracted core. It is 75.2 x 80.47 um (6051 um²).
 
 ![Layout of the core](doc/core.png)
 
-`signoff/pending`, which CI prints, holds the two stretch rows, printed and missed (the noise figure at tt against 4 dB, and the sleep current at 70 C against 100 nA, most of it the clock pin and the logic's leakage while the clock runs), and four finds in files that this project does not change: one in the locked limits and three in `signoff` itself, each with the check that stands in.
+`signoff/pending`, which CI prints, lists every open item with its reason. These include the two stretch rows, printed and missed (the noise figure at tt against 4 dB, and the sleep current at 70 C against 100 nA, most of it the clock pin and the logic's leakage while the clock runs), and the finds in files that this project does not change (`signoff` itself and the stock flow), each with the check that stands in.
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of the channel in its receive window, for records too long for the transistors: gain in both settings, the poles, the input network with the pad's capacitance, the input noise with its flicker corner, and a third-order term. `model/fit.py` fits it at each corner from runs of the attenuator alone and the extracted core alone, and the model bench compares its 7 MHz gain with a whole-path transistor run in both settings (row `model_gain`). `model/README.md` describes the fit, the figures a corner and where the model must not be read. Two records come from it at tt: THD against level (`doc/model_thd.md`) and a 120 us receive window with a train of echoes down to the noise floor (`doc/model_echo.md`).
+`model/lna.va` is a Verilog-A model of the channel in its receive window, for records too long for the transistors: gain in both settings, the poles, the input network with the pad's capacitance, the input noise with its flicker corner, and second- and third-order terms. `model/fit.py` fits it at each corner from runs of the attenuator alone and the extracted core alone. The model bench holds it to transistor runs at every corner on the 7 MHz gain in both settings (row `model_gain`), the noise figure (`model_noise_figure`), the pad capacitance (`model_input_capacitance`) and the THD of a 20 mV tone (`model_thd`). `model/README.md` describes the fit, the figures a corner and where the model must not be read. Two records come from it at tt: THD against level (`doc/model_thd.md`) and a 120 us receive window with a train of echoes down to the noise floor (`doc/model_echo.md`).
 
 ![THD against level from the model](doc/model_thd.png)
 
@@ -135,15 +135,23 @@ Two behaviours differ from a first reading of the plan. gain_lo is sampled throu
 | `tests/` | tests of the post-processing and of the noise reference, their cases, and the planted faults |
 | `doc/` | the datasheet and its generator, the design review table, the failure notes, the crossings table and the layout picture |
 
-## Tools and set-up
+## Set-up and the main runs
 
-The project needs ngspice, OpenVAF, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Python 3 (the build makes a venv under `build/` with numpy, pytest and matplotlib), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches, and the drawn core's DRC, LVS and extraction. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+The main job is the whole channel from enable at the typical corner, on transistors, with the sequencer's synthesized netlist and the drawn core's extraction:
 
-The tests, as CI runs them (the sequencer netlist, the core's layout, the measurement tests, then `signoff run` on `signoff/core.toml` and `signoff/lna.toml`):
+    make typical
+
+It builds what the run needs, then prints the function bench's figures at tt, among them the 7 MHz gain after ready (`gain_db`) and the active power with the clock pin (`power_uw`), and the verdict of each row that the bench holds. It takes about 15 to 25 minutes on one core.
+
+The tests, as CI runs them:
 
     make test
 
-`.ci/run` installs what these need and calls `make test`. It took 1727 s (29 minutes) on 8 cores for commit 78e5c41, most of it the twelve whole-channel runs. On a machine about half as fast, `signoff run signoff/lna.toml` alone took 3392 s (57 minutes) for commit 364d80a, with wake runs of 1499 to 1948 s and function runs of 1068 to 1203 s each. On the same machine `.ci/run` on a clean clone of commit 1675af7 passed in 3303 s (55 minutes), longer than the 30 minutes that CI aims at, and `signoff/pending` says so (Design failures, Whole-channel runs too long for CI).
+This builds the sequencer netlist, the core's layout and the Python venv, runs the measurement tests with pytest, and then `signoff run` on `signoff/core.toml` and `signoff/lna.toml`, which print every check and row as they judge it. It takes about 30 to 60 minutes on 8 cores, most of it the twelve whole-channel runs. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+
+Both need ngspice, OpenVAF, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Python 3 (the build makes a venv under `build/` with the pinned packages of `requirements.txt`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches, and the drawn core's DRC, LVS and extraction. `.ci/run` installs what these need and calls `make test`.
+
+`.ci/run` took 1727 s on 8 cores for commit 78e5c41. On a machine about half as fast, it passed in 3303 s on a clean clone of commit 1675af7, longer than the 30 minutes that CI aims at, and `signoff/pending` says so (Design failures, Whole-channel runs too long for CI).
 
 Other targets:
 
@@ -159,4 +167,4 @@ Other targets:
 | `make model-thd` | fits the model at tt and writes its THD against level to `doc/model_thd.png` and `doc/model_thd.md` |
 | `make model-echo` | fits the model at tt and writes a 120 us receive window of echoes to `doc/model_echo.png` and `doc/model_echo.md` |
 | `make schematic-run` | runs the benches that are short enough on the schematic, for the datasheet's schematic columns (`build/signoff/schem`), `JOBS` (default 2) at a time |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from a sign-off run (`SPEC`, default `build/signoff/lna/spec`) and the schematic run (`SCHEMATIC`), named by `RUN` and `SCHEMATIC_RUN` |
+| `make datasheet` | writes the marked parts of `doc/datasheet.md`, its plots and the results above from the sign-off run (`SPEC`), the schematic run (`SCHEMATIC`), the ac bench on signoff's own extraction (`BRACKET`) and the reset_noise bench (`RESET_NOISE`), each named by the `made_by.txt` that its run wrote |
