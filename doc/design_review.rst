@@ -186,7 +186,7 @@ The release of revision 2, which met every row on the extracted core, was read a
      - The documents gave figures that no current run makes (DR-15's sleep figures, a noise figure pending with 5.57 dB), the README's Extracted columns held margins and phase margins from schematic blocks, a datasheet generator that printed met for every row passed every test, and the run label came from ``git describe`` when the datasheet was made.
      - major
      - Past tense with each figure's run and commit, a Sign-off netlist column that names schematic with the drawn wiring, the run's label written beside the run when it is made and read from there, known-answer tests of the Status and Limit columns of both tables, and the datasheet's text as a document whose tables the script fills between markers.
-     - ``tests/test_datasheet.py``: on copies of ``doc/datasheet.py``, a Status column of met for every row failed @FIG:mutation_met_tests@ of its tests, and ≤ printed for ≥ failed @FIG:mutation_limit_tests@; a run without its ``made_by.txt`` fails the datasheet.
+     - ``tests/test_datasheet.py``: on copies of ``doc/datasheet.py`` at commit b5a9a23, a Status column of met for every row failed 4 of its 107 tests, and ≤ and ≥ swapped in the Limit column failed 4; a run without its ``made_by.txt`` fails the datasheet.
    * - DR-20
      - The small-signal decks held the gates at 0 V through 100 MOhm during the wake, so the gates drooped 3 to 4 mV before they were read.
      - minor
