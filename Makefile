@@ -5,7 +5,7 @@ export PDK_ROOT
 
 PYTHON = build/venv/bin/python
 
-.PHONY: all venv test measure-tests signoff typical crossings model model-fit model-thd model-echo schematic-run datasheet clean
+.PHONY: all venv test measure-tests signoff typical crossings model model-fit model-thd model-echo schematic-run bracket reset-noise datasheet clean
 
 all: build/sequencer.spice layout venv
 
@@ -25,9 +25,16 @@ include flow/flow.mk
 measure-tests: venv
 	$(PYTHON) -m pytest -q tests
 
+# Runs start in the order of the rows, the locked ones first, so with one run a core the four
+# function runs would wait for the eight wake runs to end. Twice as many runs as cores start
+# all twelve together. The label is taken first, because the run empties its folder.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 signoff: all
 	signoff run signoff/core.toml
-	signoff run signoff/lna.toml
+	label="signoff run signoff/lna.toml on commit $$(git describe --always --dirty)"; status=0; \
+	  signoff run signoff/lna.toml -j $(SIGNOFF_JOBS) || status=$$?; \
+	  echo "$$label" > build/signoff/lna/made_by.txt; exit $$status
 
 test: all measure-tests signoff
 
@@ -78,9 +85,22 @@ RESET_NOISE ?= build/signoff/reset-noise
 # JOBS simulations at a time
 JOBS ?= 2
 schematic-run: all
-	signoff sim signoff/lna.toml ac noise noise_parts thd reset drift headroom loop sleep \
-	  --corner tt,ss_cold,ss_hot,ff_hot --schematic -j $(JOBS) --out $(SCHEMATIC)
-	echo "make schematic-run (signoff sim --schematic) on commit $$(git describe --always --dirty)" > $(SCHEMATIC)/made_by.txt
+	label="make schematic-run (signoff sim --schematic) on commit $$(git describe --always --dirty)"; \
+	  signoff sim signoff/lna.toml ac noise noise_parts thd reset drift headroom loop sleep \
+	  --corner tt,ss_cold,ss_hot,ff_hot --schematic -j $(JOBS) --out $(SCHEMATIC) && \
+	  echo "$$label" > $(SCHEMATIC)/made_by.txt
+
+# The ac bench on signoff's own extraction of the core, for the bracket of the pad capacitance
+bracket: all
+	label="make bracket (signoff sim, ac bench on signoff's own extraction) on commit $$(git describe --always --dirty)"; \
+	  signoff sim signoff/lna.toml ac --corner tt,ss_cold,ss_hot,ff_hot -D core_extracted= -j $(JOBS) \
+	  --out build/signoff/bracket && echo "$$label" > build/signoff/bracket/made_by.txt
+
+# The reset's frozen noise, which has no row and so no run in signoff run
+reset-noise: all
+	label="make reset-noise (signoff sim, reset_noise bench, extracted core) on commit $$(git describe --always --dirty)"; \
+	  signoff sim signoff/lna.toml reset_noise --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+	  --out $(RESET_NOISE) && echo "$$label" > $(RESET_NOISE)/made_by.txt
 
 datasheet: venv
 	$(PYTHON) doc/datasheet.py --config $(DATASHEET_CONFIG) --spec $(SPEC) --schematic $(SCHEMATIC) --sweeps $(SWEEPS) \
