@@ -14,10 +14,12 @@ from wrdata import DataError, read  # noqa: E402
 # the band that the gain row covers
 BAND = (2e6, 12e6)
 
-# The transfer is fitted up to 100 MHz, where the second pole shows, and the noise down to
-# 1 kHz for the flicker corner.
+# The transfer is fitted up to 100 MHz, where the second pole shows. The noise is fitted from
+# 100 kHz, because below that the flicker noise falls off more steeply than 1/f and would pull
+# the white level away from its value in the band, and up to 20 MHz for its rise.
 TRANSFER_TOP = 100e6
-NOISE_BAND = (1e3, 12e6)
+NOISE_BAND = (100e3, 20e6)
+NOISE_SCALE = 10e6
 TONE = 7e6
 TONE_PERIODS = 4
 
@@ -172,24 +174,27 @@ def along(freq, values, wanted):
 
 
 def noise(freq, density, band=NOISE_BAND):
-    """White level and flicker corner, from density^2 = en^2 (1 + fc/f).
+    """White level, flicker corner and rise, from density^2 = en^2 (1 + fc/f + (2 pi f tn)^2).
 
-    Each point is weighted by its own level, so that the white floor is not lost under the
-    large flicker points at low frequency.
+    The rise is the output side's noise, referred to the gate through the falling gain. Each
+    point is weighted by its own level, so that the white floor is not lost under the large
+    flicker points at low frequency.
     """
     mask = in_band(freq, band)
     power = density[mask] ** 2
     if not np.all(power > 0):
         raise FitError("noise density is not positive")
-    columns = np.column_stack([np.ones(np.count_nonzero(mask)), 1 / freq[mask]]) / power[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(columns, np.ones_like(power), rcond=None)
+    scaled = freq[mask] / NOISE_SCALE
+    columns = np.column_stack([np.ones_like(scaled), 1 / scaled, scaled**2]) / power[:, None]
+    (white, flicker, rise), *_ = np.linalg.lstsq(columns, np.ones_like(power), rcond=None)
     if not white > 0:
         raise FitError(f"white noise power {white:g} is not positive")
-    corner = max(flicker / white, 0.0)
-    return {"en": math.sqrt(white), "fc": corner}
+    corner = max(flicker / white, 0.0) * NOISE_SCALE
+    time_constant = math.sqrt(max(rise / white, 0.0)) / (2 * np.pi * NOISE_SCALE)
+    return {"en": math.sqrt(white), "fc": corner, "tn": time_constant}
 
 
-# third order
+# second and third order
 
 def harmonics(time, values, freq, count):
     columns = [np.ones_like(time)]
@@ -199,13 +204,16 @@ def harmonics(time, values, freq, count):
     return [complex(solution[2 * order - 1], -solution[2 * order]) for order in range(1, count + 1)]
 
 
-def third_order(time, drive, out, freq, poles, periods=TONE_PERIODS):
-    """a3 of out = P(s)(u + a3 u^3), from the tone at freq and at 3 freq.
+def distortion(time, drive, out, freq, response, periods=TONE_PERIODS):
+    """Second and third order of out = H(s)(u + a2 u^2 + tau2 d(u^2)/dt + a3 u^3).
 
-    P is the fitted pole pair, taken out of both tones so that a3 belongs to the input. A
-    cosine of amplitude A gives A + 3/4 a3 A^3 at freq and a3 A^3/4 at 3 freq, up to the
-    linear gain.
+    The tone at freq, 2 freq and 3 freq is divided by response, the deck's own linear transfer
+    from u to out at those frequencies, so that the poles and the output load both come out. A
+    cosine of amplitude A gives A + 3/4 a3 A^3 at freq, (a2 + 2j w tau2) A^2/2 at 2 freq and
+    a3 A^3/4 at 3 freq.
     """
+    if len(response) != 3 or not all(np.isfinite(value) and value != 0 for value in response):
+        raise FitError(f"the linear transfer at the three harmonics is not usable: {response}")
     span = time[-1] - time[0]
     if span < periods / freq * (1 - 1e-6):
         raise FitError(f"the tone record holds {span * freq:.2f} periods, fewer than {periods}")
@@ -216,18 +224,32 @@ def third_order(time, drive, out, freq, poles, periods=TONE_PERIODS):
     amplitude = abs(first)
     if not amplitude > 1e-6:
         raise FitError(f"no tone at the gate ({amplitude:g} V)")
-    output_tones = harmonics(time, out, freq, 3)
-
-    def poles_at(f):
-        s = 2j * np.pi * f
-        return 1 / ((1 + s / (2 * np.pi * poles[0])) * (1 + s / (2 * np.pi * poles[1])))
+    tones = harmonics(time, out, freq, 3)
 
     phase = first / amplitude
-    fundamental = output_tones[0] / phase / poles_at(freq)
-    third = output_tones[2] / phase**3 / poles_at(3 * freq)
-    ratio = 4 * third / (amplitude**2 * (fundamental - 3 * third))
-    return {"a3": float(np.real(ratio)), "a3_phase_deg": math.degrees(np.angle(ratio)) if ratio else 0.0,
-            "gate_peak_mv": 1e3 * amplitude}
+    fundamental = tones[0] / phase / response[0]
+    second = tones[1] / phase**2 / response[1]
+    third = tones[2] / phase**3 / response[2]
+    linear = fundamental - 3 * third
+    if not abs(linear) > 0:
+        raise FitError("no fundamental at the output")
+    second_ratio = 2 * second / (amplitude * linear)
+    third_ratio = 4 * third / (amplitude**2 * linear)
+    return {
+        "a2": float(np.real(second_ratio)),
+        "tau2": float(np.imag(second_ratio)) / (4 * np.pi * freq),
+        "a3": float(np.real(third_ratio)),
+        "a3_phase_deg": math.degrees(np.angle(third_ratio)),
+        "gate_peak_mv": 1e3 * amplitude,
+    }
+
+
+def tone_response(record, freq=TONE):
+    """Linear transfer from u to out at freq, 2 freq and 3 freq, from the deck's ac run."""
+    wanted = freq * np.arange(1, 4)
+    if record.time.shape != wanted.shape or not np.allclose(record.time, wanted, rtol=1e-6):
+        raise FitError(f"the harmonic transfer is at {record.time} Hz, not at {wanted} Hz")
+    return list(complex_column(record, "response"))
 
 
 # whole fit
@@ -255,7 +277,8 @@ def fit(folder):
     input_noise = noise(noise_record.time, density)
 
     tone = read(folder / "terminated_tone")
-    cubic = third_order(tone.time, tone.column("u"), tone.column("out"), TONE, (poles["f1"], poles["f2"]))
+    response = tone_response(read(folder / "terminated_response"))
+    terms = distortion(tone.time, tone.column("u"), tone.column("out"), TONE, response)
 
     output_level = (levels["core_outp_level"] + levels["core_outn_level"]) / 2
     idc = (levels["core_vdd"] - output_level) / loads["rout"]
@@ -273,9 +296,12 @@ def fit(folder):
         "iq": levels["core_supply_current"] - 2 * idc,
         "f1": poles["f1"],
         "f2": poles["f2"],
-        "a3": cubic["a3"],
+        "a2": terms["a2"],
+        "tau2": terms["tau2"],
+        "a3": terms["a3"],
         "en": input_noise["en"],
         "fc": input_noise["fc"],
+        "tn": input_noise["tn"],
     }
     core_db = 20 * math.log10(poles["gm"] * loads["rout"])
     report = {
@@ -284,9 +310,12 @@ def fit(folder):
         "fit_pole2_mhz": poles["f2"] / 1e6,
         "fit_noise_nv": input_noise["en"] * 1e9,
         "fit_flicker_khz": input_noise["fc"] / 1e3,
-        "fit_a3": cubic["a3"],
-        "fit_a3_phase_deg": cubic["a3_phase_deg"],
-        "fit_tone_gate_mv": cubic["gate_peak_mv"],
+        "fit_noise_tn_ns": input_noise["tn"] * 1e9,
+        "fit_a2": terms["a2"],
+        "fit_tau2_ns": terms["tau2"] * 1e9,
+        "fit_a3": terms["a3"],
+        "fit_a3_phase_deg": terms["a3_phase_deg"],
+        "fit_tone_gate_mv": terms["gate_peak_mv"],
         "fit_ca_ff": side["ca"] * 1e15,
         "fit_cgate_ff": parameters["cgate"] * 1e15,
         "fit_cx_ff": inputs["cx"] * 1e15,

@@ -1,4 +1,4 @@
-// cutwater-echo channel in the receive window: small signal, cubic term and input noise
+// cutwater-echo channel in the receive window: small signal, second and third order, input noise
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -7,7 +7,7 @@ module lna(vdd, vss, in, ref, outp, outn, gain_lo);
     inout vdd, vss, in, ref, outp, outn;
     input gain_lo;
     electrical vdd, vss, in, ref, outp, outn, gain_lo;
-    electrical ga, gb, plate_a, plate_b, noise_in, pole1, pole2;
+    electrical ga, gb, plate_a, plate_b, noise_in, noise_rise, pole1, pole2;
 
     // attenuator, defaults from the fit at tt
     parameter real ca = 797f from (0:inf);
@@ -28,11 +28,14 @@ module lna(vdd, vss, in, ref, outp, outn, gain_lo);
     parameter real iq = 32.0u from [0:inf);
     parameter real f1 = 22.2M from (0:inf);
     parameter real f2 = 238M from (0:inf);
-    parameter real a3 = -59 from (-inf:inf);
+    parameter real a2 = -0.033 from (-inf:inf);
+    parameter real tau2 = -4.01n from (-inf:inf);
+    parameter real a3 = -66.8 from (-inf:inf);
 
     // input noise at the gate
-    parameter real en = 19.3n from [0:inf);
-    parameter real fc = 425k from [0:inf);
+    parameter real en = 19.6n from [0:inf);
+    parameter real fc = 382k from [0:inf);
+    parameter real tn = 3.02n from [0:inf);
 
     real lo, u;
 
@@ -59,10 +62,15 @@ module lna(vdd, vss, in, ref, outp, outn, gain_lo);
         I(noise_in, vss) <+ V(noise_in, vss);
         I(noise_in, vss) <+ white_noise(en*en, "white");
         I(noise_in, vss) <+ flicker_noise(en*en*fc, 1, "flicker");
+        I(noise_rise, vss) <+ V(noise_rise, vss);
+        I(noise_rise, vss) <+ white_noise(en*en, "rise");
 
-        // cubic on the gate difference, then two poles
-        u = V(ga, gb) + V(noise_in, vss);
-        I(pole1, vss) <+ V(pole1, vss) - (u + a3*u*u*u) + ddt(V(pole1, vss))/(`M_TWO_PI*f1);
+        // second and third order on the gate difference, then two poles
+        // The transistors' second harmonic at 7 MHz lags the square's by about 90 degrees at
+        // every corner, so most of the second-order term is a derivative.
+        u = V(ga, gb) + V(noise_in, vss) + tn*ddt(V(noise_rise, vss));
+        I(pole1, vss) <+ V(pole1, vss) - (u + a2*u*u + tau2*ddt(u*u) + a3*u*u*u)
+            + ddt(V(pole1, vss))/(`M_TWO_PI*f1);
         I(pole2, vss) <+ V(pole2, vss) - V(pole1, vss) + ddt(V(pole2, vss))/(`M_TWO_PI*f2);
 
         // mirror currents into the loads

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 import fit  # noqa: E402
-from wrdata import DataError  # noqa: E402
+from wrdata import DataError, read  # noqa: E402
 
 TRUE = {
     "ca": 797e-15,
@@ -29,6 +29,9 @@ TRUE = {
     "f2": 240e6,
     "en": 19e-9,
     "fc": 420e3,
+    "tn": 3e-9,
+    "a2": -0.04,
+    "tau2": -4e-9,
     "a3": -60.0,
     "vdd": 1.2,
     "output_level": 0.89,
@@ -61,16 +64,35 @@ def write_real(path, scale, columns, scale_name="frequency"):
                comments="")
 
 
-def tone_record(time, amplitude, a3, f1, f2, phase=0.4, freq=7e6):
-    """u = A cos(wt + phase), out = P(s)(u + a3 u^3), harmonic by harmonic."""
+def load(freq, rout=112e3, cload=39e-15):
+    return 1 / (1 + 2j * np.pi * freq * rout * cload)
+
+
+def tone_record(time, amplitude, a3, response, a2=0.0, tau2=0.0, phase=0.4, freq=7e6):
+    """u = A cos(wt + phase), out = H(s)(u + a2 u^2 + tau2 d(u^2)/dt + a3 u^3), harmonic by harmonic."""
     drive = amplitude * np.cos(2 * np.pi * freq * time + phase)
-    first = amplitude + 0.75 * a3 * amplitude**3
-    third = 0.25 * a3 * amplitude**3
+    sizes = {
+        1: amplitude + 0.75 * a3 * amplitude**3,
+        2: (a2 + 4j * np.pi * freq * tau2) * amplitude**2 / 2,
+        3: 0.25 * a3 * amplitude**3,
+    }
     out = np.zeros_like(time)
-    for order, size in ((1, first), (3, third)):
-        response = poles(np.array([order * freq]), f1, f2)[0]
-        out += size * abs(response) * np.cos(order * (2 * np.pi * freq * time + phase) + np.angle(response))
+    for order, size in sizes.items():
+        value = response(np.array([order * freq]))[0] * size
+        out += abs(value) * np.cos(order * (2 * np.pi * freq * time + phase) + np.angle(value))
     return drive, out
+
+
+def pole_pair(f1=22e6, f2=240e6):
+    return lambda freq: poles(freq, f1, f2)
+
+
+def loaded(f1=22e6, f2=240e6, gain=17.0):
+    return lambda freq: gain * poles(freq, f1, f2) * load(freq)
+
+
+def at_harmonics(response, freq=7e6):
+    return list(response(freq * np.arange(1, 4)))
 
 
 def synthetic_folder(folder, true=TRUE):
@@ -110,13 +132,16 @@ def synthetic_folder(folder, true=TRUE):
     gain_u = np.full_like(gain_freq, 17.0)
     write_real(folder / "terminated_gain", gain_freq, {"gain_u": gain_u})
     noise_freq = gain_freq * np.linspace(1, 0.9976, len(gain_freq))
-    density = true["en"] * np.sqrt(1 + true["fc"] / noise_freq)
+    density = true["en"] * np.sqrt(1 + true["fc"] / noise_freq + (2 * np.pi * noise_freq * true["tn"]) ** 2)
     write_real(folder / "terminated_noise", noise_freq, {"output_noise": 17.0 * density})
 
-    # tone
+    # tone through the poles and the output load, and the deck's transfer at its harmonics
+    response = loaded(true["f1"], true["f2"])
     time = np.arange(8 * 64) / (7e6 * 64)
-    drive, out = tone_record(time, 0.0177, true["a3"], true["f1"], true["f2"])
+    drive, out = tone_record(time, 0.0177, true["a3"], response, true["a2"], true["tau2"])
     write_real(folder / "terminated_tone", time, {"u": drive, "out": out}, scale_name="time")
+    harmonic_freq = 7e6 * np.arange(1, 4)
+    write_complex(folder / "terminated_response", harmonic_freq, {"response": response(harmonic_freq)})
     return folder
 
 
@@ -130,7 +155,8 @@ def test_fit_recovers_every_parameter(tmp_path):
         "ca": TRUE["ca"], "cpad": TRUE["cpad"], "cgate": TRUE["cgate_side"] + TRUE["cg_core"],
         "cx": TRUE["cx"], "cshunt": TRUE["cshunt"], "rshunt": TRUE["rshunt"], "gm": TRUE["gm"], "rout": TRUE["rout"],
         "cout": TRUE["cout"], "idc": idc, "iq": TRUE["supply_current"] - 2 * idc, "f1": TRUE["f1"],
-        "f2": TRUE["f2"], "a3": TRUE["a3"], "en": TRUE["en"], "fc": TRUE["fc"],
+        "f2": TRUE["f2"], "a2": TRUE["a2"], "tau2": TRUE["tau2"], "a3": TRUE["a3"], "en": TRUE["en"],
+        "fc": TRUE["fc"], "tn": TRUE["tn"],
     }
     assert set(parameters) == set(expected)
     for name, value in expected.items():
@@ -234,41 +260,153 @@ def test_shunt_branch_refuses_an_inductive_one():
 # noise
 
 @pytest.mark.parametrize("corner", [0.0, 50e3, 420e3, 3e6])
-def test_noise_white_and_corner(corner):
+@pytest.mark.parametrize("rise", [0.0, 3e-9, 8e-9])
+def test_noise_white_corner_and_rise(corner, rise):
     freq = sweep(1e3, 20e6, 10)
-    found = fit.noise(freq, 19e-9 * np.sqrt(1 + corner / freq))
+    found = fit.noise(freq, 19e-9 * np.sqrt(1 + corner / freq + (2 * np.pi * freq * rise) ** 2))
 
     assert found["en"] == pytest.approx(19e-9, rel=1e-6)
     assert found["fc"] == pytest.approx(corner, rel=1e-6, abs=1.0)
+    assert found["tn"] == pytest.approx(rise, rel=1e-4, abs=1e-12)
 
 
-# third order
+def test_noise_at_the_tone_holds_with_a_steeper_flicker():
+    freq = sweep(1e3, 20e6, 10)
+    density = 19e-9 * np.sqrt(1 + (100e3 / freq) ** 1.5 + 200e3 / freq + (2 * np.pi * freq * 3e-9) ** 2)
+    found = fit.noise(freq, density)
+
+    model = found["en"] * math.sqrt(1 + found["fc"] / 7e6 + (2 * np.pi * 7e6 * found["tn"]) ** 2)
+    assert model == pytest.approx(float(np.interp(7e6, freq, density)), rel=0.01)
+
+
+# second and third order
 
 @pytest.mark.parametrize("a3", [-60.0, 60.0, -5.0])
+@pytest.mark.parametrize("a2, tau2", [(0.0, 0.0), (0.3, 0.0), (-0.04, -4e-9), (0.05, 4e-9)])
 @pytest.mark.parametrize("phase", [0.0, 1.9])
-def test_third_order_known_answer(a3, phase):
+def test_distortion_known_answer(a3, a2, tau2, phase):
     time = np.arange(8 * 64) / (7e6 * 64)
-    drive, out = tone_record(time, 0.0177, a3, 22e6, 240e6, phase=phase)
-    found = fit.third_order(time, drive, 17 * out, 7e6, (22e6, 240e6))
+    response = loaded()
+    drive, out = tone_record(time, 0.0177, a3, response, a2, tau2, phase=phase)
+    found = fit.distortion(time, drive, out, 7e6, at_harmonics(response))
 
     assert found["a3"] == pytest.approx(a3, rel=1e-4)
+    assert found["a2"] == pytest.approx(a2, abs=1e-4)
+    assert found["tau2"] == pytest.approx(tau2, abs=1e-12)
     assert found["gate_peak_mv"] == pytest.approx(17.7, rel=1e-6)
 
 
-def test_third_order_needs_the_poles_taken_out():
+def test_distortion_takes_the_load_pole_out():
     time = np.arange(8 * 64) / (7e6 * 64)
-    drive, out = tone_record(time, 0.0177, -60.0, 22e6, 240e6)
-    found = fit.third_order(time, drive, out, 7e6, (1e12, 1e12))
+    full = lambda freq: poles(freq, 22.2e6, 238e6) * load(freq)  # noqa: E731
+    drive, out = tone_record(time, 0.0177, -59.0, full)
+
+    assert fit.distortion(time, drive, out, 7e6, at_harmonics(full))["a3"] == pytest.approx(-59.0, rel=1e-4)
+    without_load = fit.distortion(time, drive, out, 7e6, at_harmonics(pole_pair(22.2e6, 238e6)))
+    assert without_load["a3"] > -53
+
+
+def test_distortion_needs_the_poles_taken_out():
+    time = np.arange(8 * 64) / (7e6 * 64)
+    drive, out = tone_record(time, 0.0177, -60.0, pole_pair())
+    found = fit.distortion(time, drive, out, 7e6, [1.0, 1.0, 1.0])
 
     assert abs(found["a3"] + 60) > 5
 
 
-def test_third_order_refuses_a_short_record():
+def test_distortion_refuses_a_short_record():
     time = np.arange(3 * 64) / (7e6 * 64)
-    drive, out = tone_record(time, 0.0177, -60.0, 22e6, 240e6)
+    drive, out = tone_record(time, 0.0177, -60.0, pole_pair())
 
     with pytest.raises(fit.FitError, match="periods"):
-        fit.third_order(time, drive, out, 7e6, (22e6, 240e6))
+        fit.distortion(time, drive, out, 7e6, at_harmonics(pole_pair()))
+
+
+@pytest.mark.parametrize("response", [[1.0, 1.0], [1.0, 0.0, 1.0], [1.0, float("nan"), 1.0]])
+def test_distortion_refuses_an_unusable_transfer(response):
+    time = np.arange(8 * 64) / (7e6 * 64)
+    drive, out = tone_record(time, 0.0177, -60.0, pole_pair())
+
+    with pytest.raises(fit.FitError, match="transfer"):
+        fit.distortion(time, drive, out, 7e6, response)
+
+
+def test_tone_response_needs_the_three_harmonics(tmp_path):
+    freq = np.array([7e6, 14e6, 20e6])
+    write_complex(tmp_path / "response", freq, {"response": np.ones(3, dtype=complex)})
+
+    with pytest.raises(fit.FitError, match="harmonic"):
+        fit.tone_response(read(tmp_path / "response"))
+
+
+# model and path tones in the bench
+
+def bench_tone(path, a3, a2=0.0, tau2=0.0, phase=0.4, periods=15):
+    time = np.arange(periods * 64) / (7e6 * 64)
+    response = loaded()
+    pad, out = tone_record(time, 0.02, a3, response, a2, tau2, phase=phase)
+    write_real(path, time, {"out": out, "pad": pad}, scale_name="time")
+    return path
+
+
+@pytest.mark.parametrize("a2, tau2", [(0.3, 0.0), (0.0, -4e-9)])
+def test_bench_tone_known_answer(tmp_path, a2, tau2):
+    found = bench.tone(tmp_path, bench_tone(tmp_path / "tone", -60.0, a2, tau2).name)
+
+    response = at_harmonics(loaded())
+    fundamental = abs(response[0]) * (0.02 + 0.75 * -60.0 * 0.02**3)
+    second = abs(response[1] * (a2 + 4j * np.pi * 7e6 * tau2)) * 0.02**2 / 2
+    third = abs(response[2]) * 60.0 * 0.02**3 / 4
+    assert found["hd2_dbc"] == pytest.approx(20 * math.log10(second / fundamental), abs=0.01)
+    assert found["hd3_dbc"] == pytest.approx(20 * math.log10(third / fundamental), abs=0.01)
+    assert found["thd_dbc"] == pytest.approx(10 * math.log10((second**2 + third**2) / fundamental**2), abs=0.01)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4, 2.5])
+def test_bench_tone_phase_follows_the_sign_of_a3(tmp_path, phase):
+    compressive = bench.tone(tmp_path, bench_tone(tmp_path / "compressive", -60.0, phase=phase).name)
+    expansive = bench.tone(tmp_path, bench_tone(tmp_path / "expansive", 60.0, phase=phase).name)
+
+    response = at_harmonics(loaded())
+    expected = math.degrees(np.angle(-response[2] / response[0] ** 3))
+    assert compressive["hd3_phase_deg"] == pytest.approx(expected, abs=0.1)
+    assert bench.phase_difference(compressive["hd3_phase_deg"], expansive["hd3_phase_deg"]) == pytest.approx(180, abs=0.1)
+    # THD sees the sign only through the fundamental's compression
+    compression = 0.75 * 60.0 * 0.02**2
+    assert expansive["thd_dbc"] - compressive["thd_dbc"] == pytest.approx(
+        -20 * math.log10((1 + compression) / (1 - compression)), abs=0.01)
+
+
+def test_bench_tone_refuses_a_short_record(tmp_path):
+    record = bench_tone(tmp_path / "tone", -60.0, periods=8)
+
+    with pytest.raises(DataError, match="periods"):
+        bench.tone(tmp_path, record.name)
+
+
+@pytest.mark.parametrize("model, path, expected", [
+    (-160.0, -170.0, 10.0),
+    (-170.0, -160.0, 10.0),
+    (170.0, -170.0, 20.0),
+    (-170.0, 170.0, 20.0),
+    (10.0, -170.0, 180.0),
+    (0.0, 0.0, 0.0),
+])
+def test_phase_difference_in_either_order(model, path, expected):
+    assert bench.phase_difference(model, path) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, path, expected", [(4.44, 4.40, 0.04), (4.40, 4.44, 0.04), (-46.9, -46.6, 0.3)])
+def test_difference_in_either_order(model, path, expected):
+    assert bench.difference(model, path) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("model, path", [(float("nan"), 1.0), (1.0, float("inf"))])
+def test_difference_refuses_a_missing_figure(model, path):
+    with pytest.raises(bench.BenchError):
+        bench.difference(model, path)
+    with pytest.raises(bench.BenchError):
+        bench.phase_difference(model, path)
 
 
 # worst of the two settings
@@ -293,7 +431,8 @@ def test_worst_refuses_a_missing_error(errors):
 
 # missing and garbled inputs
 
-@pytest.mark.parametrize("name", ["core.log", "attenuator_1", "core_zout", "terminated_noise", "terminated_tone"])
+@pytest.mark.parametrize("name", ["core.log", "attenuator_1", "core_zout", "terminated_noise", "terminated_tone",
+                                  "terminated_response"])
 def test_missing_file_fails(tmp_path, name):
     folder = synthetic_folder(tmp_path / "run")
     (folder / name).unlink()
@@ -307,6 +446,8 @@ def test_missing_file_fails(tmp_path, name):
     ("core_ac", "model_core_ac_no_cross.txt"),
     ("core.log", "model_core_log_no_supply.log"),
     ("core.log", "model_core_log_nan.log"),
+    ("terminated_response", "model_response_two_rows.txt"),
+    ("terminated_tone", "model_tone_no_out.txt"),
 ])
 def test_garbled_file_fails(tmp_path, name, case):
     folder = synthetic_folder(tmp_path / "run")
@@ -355,3 +496,16 @@ def test_error_lines_are_found():
 def test_placeholder_left_in_a_deck(tmp_path):
     with pytest.raises(bench.BenchError, match="@NETLIST@"):
         bench.write_deck("core", tmp_path, {"HEADER": "header.spice"})
+
+
+def test_placeholder_with_an_underscore_left_in_a_deck(tmp_path):
+    with pytest.raises(bench.BenchError, match="@NOISE_RUN@"):
+        bench.write_deck("path", tmp_path, {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": ROOT,
+                                            "GAIN_LO": 0})
+
+
+def test_bench_include_writes_out_the_root(tmp_path):
+    text = bench.bench_include("noise_run.inc", tmp_path).read_text()
+
+    assert "$ROOT" not in text
+    assert f"{ROOT}/bench/element_290k.inc" in text

@@ -51,6 +51,12 @@ ac dec 10 1k 20meg
 let gain_u = abs((v(outp)-v(outn))/(v(ga)-v(gb)))
 wrdata terminated_gain gain_u
 
+* linear transfer at the tone and its harmonics, load included
+ac lin 3 7e6 21e6
+let response_re = real((v(outp)-v(outn))/(v(ga)-v(gb)))
+let response_im = imag((v(outp)-v(outn))/(v(ga)-v(gb)))
+wrdata terminated_response response_re response_im
+
 * output noise
 destroy all
 noise v(outp,outn) Vpad dec 10 1k 20meg
