@@ -15,8 +15,8 @@ from wrdata import DataError, read  # noqa: E402
 BAND = (2e6, 12e6)
 
 # The transfer is fitted up to 100 MHz, where the second pole shows. The noise is fitted from
-# 100 kHz, because below that the flicker noise falls off more steeply than 1/f and would pull
-# the white level away from its value in the band, and up to 20 MHz for its rise.
+# 100 kHz, because the flicker points below it do not follow 1/f exactly and would pull the
+# white level away from its value in the band, and up to 20 MHz for its rise.
 TRANSFER_TOP = 100e6
 NOISE_BAND = (100e3, 20e6)
 NOISE_SCALE = 10e6
