@@ -411,8 +411,11 @@ MODEL_ROWS = [
     Line("Model against the transistors, noise figure at 7 MHz", "model_noise_figure"),
     Line("Model against the transistors, pad capacitance at 7 MHz", "model_input_capacitance"),
     Line("Model against the transistors, THD of 20 mV at 7 MHz", "model_thd"),
+    Line("Model against the transistors, third harmonic's phase", "model_hd3_phase"),
     Line("Model 7 MHz gain, high setting, tt", "model_gain_high"),
 ]
+# function_typical is the function row at tt alone, which the function line shows
+SHOWN_BY_ANOTHER = {"function_typical"}
 GROUPS = [
     ("Small signal", SMALL_SIGNAL),
     ("Large signal, time and power", LARGE_SIGNAL),
@@ -836,6 +839,9 @@ def write(args):
         replace_section(readme_text, [], args.readme)
 
     corners, rows = read_config(args.config)
+    listed = {line.row for _, group in GROUPS for line in group} | {line.row for line in LOGIC} | SHOWN_BY_ANOTHER
+    if unlisted := sorted(set(rows) - listed):
+        raise SheetError(f"{args.config} has rows that no table lists: {', '.join(unlisted)}")
     signed = open_run(args.spec, "sign-off run")
     schematic = open_run(args.schematic, "schematic run")
     sweeps = open_run(args.sweeps or args.spec, "sweeps run")

@@ -677,3 +677,13 @@ def test_whole_datasheet_refuses_a_spoilt_input(whole, spoil):
     assert datasheet.main(arguments) == 1
     assert ((out / "datasheet.md").read_text(), (tmp_path / "README.md").read_text()) == before
     assert not (out / "datasheet_gain.png").exists()
+
+
+def test_whole_datasheet_refuses_a_row_that_no_table_lists(whole, capsys):
+    tmp_path, runs, out, arguments = whole
+    config = tmp_path / "lna.toml"
+    config.write_text((CASES / "datasheet_lna.toml").read_text()
+                      + '\n[[spec]]\nname = "extra_row"\nfigure = "ac.cin_ff"\nmax = 1\nunit = "fF"\n')
+    arguments = [str(config) if value == str(CASES / "datasheet_lna.toml") else value for value in arguments]
+    assert datasheet.main(arguments) == 1
+    assert "extra_row" in capsys.readouterr().err

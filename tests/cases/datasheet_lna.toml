@@ -58,3 +58,10 @@ figure = "model.thd_error_db"
 max = 1
 unit = "dB"
 about = "Model THD error"
+
+[[spec]]
+name = "model_hd3_phase"
+figure = "model.hd3_phase_error_deg"
+max = 45
+unit = "deg"
+about = "Model third harmonic's phase error"

@@ -77,7 +77,7 @@ The drawn core has its own configuration, `signoff/core.toml`, which `signoff ru
 
 ## Model
 
-`model/lna.va` is a Verilog-A model of the channel in its receive window, for records too long for the transistors: gain in both settings, the poles, the input network with the pad's capacitance, the input noise with its flicker corner, and second- and third-order terms. `model/fit.py` fits it at each corner from runs of the attenuator alone and the extracted core alone. The model bench holds it to transistor runs at every corner on the 7 MHz gain in both settings (row `model_gain`), the noise figure (`model_noise_figure`), the pad capacitance (`model_input_capacitance`) and the THD of a 20 mV tone (`model_thd`). `model/README.md` describes the fit, the figures a corner and where the model must not be read. Two records come from it at tt: THD against level (`doc/model_thd.md`) and a 120 us receive window with a train of echoes down to the noise floor (`doc/model_echo.md`).
+`model/lna.va` is a Verilog-A model of the channel in its receive window, for records too long for the transistors: gain in both settings, the poles, the input network with the pad's capacitance, the input noise with its flicker corner and its rise, and second- and third-order terms. `model/fit.py` fits it at each corner from runs of the attenuator alone and the extracted core alone. The model bench holds it to a whole-path transistor run at every corner on the 7 MHz gain in both settings (row `model_gain`), the noise figure (`model_noise_figure`), the pad capacitance (`model_input_capacitance`), the THD of a 20 mV tone (`model_thd`) and the phase of its third harmonic (`model_hd3_phase`), which catches a third-order term of the wrong sign that THD alone does not. `model/README.md` describes the fit, the figures a corner and where the model must not be read. Two records come from it at tt: THD against level (`doc/model_thd.md`) and a 120 us receive window with a train of echoes down to the noise floor (`doc/model_echo.md`).
 
 ![THD against level from the model](doc/model_thd.png)
 
