@@ -11,31 +11,25 @@ ac bench: gain, gain step, input capacitance and follower swing
 Vprobe in in_dut 0
 Xdut in_dut ref outp outn ibias bias_en rst shunt vdd 0 frontend
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(in) v(outp) v(outn) i(Vprobe)
-
-* real wake, then hold the stored gate levels
-tran 2n 3.7u
-meas tran ga_wake find v(xdut.ga) at=3.6u
-meas tran gb_wake find v(xdut.gb) at=3.6u
-meas tran vdd_level find v(vdd) at=3.6u
-set ga_wake = $&ga_wake
-set vdd_level = $&vdd_level
-alter Vhold_a dc = $&ga_wake
-alter Vhold_b dc = $&gb_wake
+save v(xdut.ga) v(xdut.gb) v(xdut.xcore.xa) v(in) v(outp) v(outn) i(Vprobe)
+.include $ROOT/bench/hold_wake.inc
 
 * receive state, highest gain
 op
-let gate_shift_mv = 1000*(v(xdut.ga) - $ga_wake)
+let gate_shift_mv = 1000*(v(xdut.ga) - $ga_stored)
 echo "gate_shift_mv = $&gate_shift_mv"
 
-ac dec 40 1e6 20e6
-set high_plot = $curplot
+* gain band, both ends on the grid
+ac lin 101 2e6 12e6
 let gain = db((v(outp)-v(outn))/v(in))
-meas ac gain_min_db min gain from=2e6 to=12e6
+let gain_min_db = vecmin(gain)
+echo "gain_min_db = $&gain_min_db"
 meas ac gain_7m_db find gain at=7e6
 set gain_7m_db = $&gain_7m_db
 let cin = 1e15*imag(i(Vprobe)/v(in))/(2*pi*frequency)
@@ -43,11 +37,14 @@ meas ac cin_ff find cin at=7e6
 let x_over_g = abs(v(xdut.xcore.xa)/v(xdut.ga))
 meas ac x_over_g_7m find x_over_g at=7e6
 
-* lowest gain, same stored levels
-alter Vshunt_src dc = $vdd_level
-op
-
 * both settings against frequency for the datasheet
+ac dec 40 1e6 20e6
+set high_plot = $curplot
+let gain = db((v(outp)-v(outn))/v(in))
+
+* lowest gain, same stored levels
+alter Vshunt_src dc = $&supply
+op
 ac dec 40 1e6 20e6
 let gain_lo_sweep_db = db((v(outp)-v(outn))/v(in))
 let gain_hi_sweep_db = {$high_plot}.gain

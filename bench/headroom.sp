@@ -12,12 +12,7 @@ Xdut in ref outp outn ibias bias_en rst shunt vdd 0 frontend_blocks
 set num_threads=1
 save v(xdut.ga) v(xdut.gb) v(xdut.xa) v(xdut.xb) v(xdut.ta) v(xdut.tb) v(in)
 
-* real wake, then hold the stored gate levels
-tran 2n 3.7u
-meas tran ga_wake find v(xdut.ga) at=3.6u
-meas tran gb_wake find v(xdut.gb) at=3.6u
-alter Vhold_a dc = $&ga_wake
-alter Vhold_b dc = $&gb_wake
+.include $ROOT/bench/hold_wake.inc
 
 * DC margins in the receive state
 op

@@ -33,18 +33,12 @@ Vinject xprobe xda dc 0 ac 0
 Vsense xga xprobe 0
 Iinject 0 xprobe dc 0 ac 0
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-save v(vdd) v(xdut.ga) v(xdut.gb) v(xprobe) i(Vinject)
-
-* real wake, then hold the stored gate levels
-tran 2n 3.7u
-meas tran ga_wake find v(xdut.ga) at=3.6u
-meas tran gb_wake find v(xdut.gb) at=3.6u
-meas tran vdd_level find v(vdd) at=3.6u
-set vdd_level = $&vdd_level
-alter Vhold_a dc = $&ga_wake
-alter Vhold_b dc = $&gb_wake
+save v(xdut.ga) v(xdut.gb) v(xprobe) i(Vinject)
+.include $ROOT/bench/hold_wake.inc
 
 * The element source carries ac 1 for the other benches, so we silence it here.
 * Otherwise it drives the gate and the two runs no longer describe the loop alone.
@@ -55,70 +49,33 @@ alter Vsig acmag = 0
 * Frank Wiedmann's loop gain probe for LTspice. With x and i the probe voltage and the Vinject
 * current of the voltage run (v) and the current run (c), q = 2(i_v x_c - x_v i_c) + x_v + i_c
 * and T = q/(1 - q), which is positive for negative feedback.
-* The reset loop, with 10 pF on the gate, crosses unity near 1 MHz, so the sweeps start at 1 kHz.
+* The reset loop with the shunt closed, 10 pF on the gate, crosses unity near 1 MHz, so the
+* sweeps start at 1 kHz.
 
 * receive state, switches and shunt open
-op
-alter Iinject acmag = 0
-alter Vinject acmag = 1
-ac dec 40 1e3 1e10
-set voltage_run = $curplot
-alter Vinject acmag = 0
-alter Iinject acmag = 1
-ac dec 40 1e3 1e10
-
-* loop gain
-let q = 2*({$voltage_run}.i(Vinject)*v(xprobe) - {$voltage_run}.v(xprobe)*i(Vinject)) + {$voltage_run}.v(xprobe) + i(Vinject)
-let loop_db = db(q/(1-q))
-let loop_deg = 180/pi*cph(q/(1-q))
-
-* one unity crossing, down from a positive loop gain
-let above = loop_db gt 0
-let points = length(above)
-let crossings = (points-1)*mean(abs(above[1,points-1] - above[0,points-2]))
-let start_db = loop_db[0]
-let start_deg = loop_deg[0]
-if (crossings ne 1) or (start_db le 0) or (abs(start_deg) gt 90)
-  echo "Error: receive loop gain crosses unity $&crossings times, from $&start_db dB at $&start_deg deg"
-  quit 1
-end
-
-let margin_deg = 180 + loop_deg
-let mhz = frequency/1e6
+set loop_state = receive
+.include $ROOT/bench/loop_gain.inc
 meas ac pm_receive_deg find margin_deg when loop_db=0
 meas ac ugf_receive_mhz find mhz when loop_db=0
 
-* reset state, gates tied to x and shunt closed
-alter Vrst_src dc = $vdd_level
-alter Vshunt_src dc = $vdd_level
-op
-alter Iinject acmag = 0
-alter Vinject acmag = 1
-ac dec 40 1e3 1e10
-set voltage_run = $curplot
-alter Vinject acmag = 0
-alter Iinject acmag = 1
-ac dec 40 1e3 1e10
+* reset state with the shunt open, as in the last 16 clocks of a high-gain wake
+set loop_state = reset_shunt_open
+alter Vrst_src dc = $&supply
+.include $ROOT/bench/loop_gain.inc
+meas ac pm_reset_shunt_open_deg find margin_deg when loop_db=0
+meas ac ugf_reset_shunt_open_mhz find mhz when loop_db=0
+set open_deg = $&pm_reset_shunt_open_deg
 
-* loop gain
-let q = 2*({$voltage_run}.i(Vinject)*v(xprobe) - {$voltage_run}.v(xprobe)*i(Vinject)) + {$voltage_run}.v(xprobe) + i(Vinject)
-let loop_db = db(q/(1-q))
-let loop_deg = 180/pi*cph(q/(1-q))
+* reset state with the shunt closed, as before the shunt opens and through a low-gain wake
+set loop_state = reset_shunt_closed
+alter Vshunt_src dc = $&supply
+.include $ROOT/bench/loop_gain.inc
+meas ac pm_reset_shunt_closed_deg find margin_deg when loop_db=0
+meas ac ugf_reset_shunt_closed_mhz find mhz when loop_db=0
+set closed_deg = $&pm_reset_shunt_closed_deg
 
-* one unity crossing, down from a positive loop gain
-let above = loop_db gt 0
-let points = length(above)
-let crossings = (points-1)*mean(abs(above[1,points-1] - above[0,points-2]))
-let start_db = loop_db[0]
-let start_deg = loop_deg[0]
-if (crossings ne 1) or (start_db le 0) or (abs(start_deg) gt 90)
-  echo "Error: reset loop gain crosses unity $&crossings times, from $&start_db dB at $&start_deg deg"
-  quit 1
-end
-
-let margin_deg = 180 + loop_deg
-let mhz = frequency/1e6
-meas ac pm_reset_deg find margin_deg when loop_db=0
-meas ac ugf_reset_mhz find mhz when loop_db=0
+* the worse of the two reset cases
+let pm_reset_deg = ($open_deg lt $closed_deg)*$open_deg + ($open_deg ge $closed_deg)*$closed_deg
+echo "pm_reset_deg = $&pm_reset_deg"
 .endc
 .end

@@ -1,19 +1,13 @@
 * noise run at 7 MHz after a real wake, for the noise decks' control sections
 save v(xdut.ga) v(xdut.gb) v(outp) v(outn)
 
-* real wake, then hold the stored gate levels
-tran 2n 3.7u
-meas tran ga_wake find v(xdut.ga) at=3.6u
-meas tran gb_wake find v(xdut.gb) at=3.6u
-alter Vhold_a dc = $&ga_wake
-alter Vhold_b dc = $&gb_wake
+.include $ROOT/bench/hold_wake.inc
 
 * receive state, highest gain, switches open
 op
 .include $ROOT/bench/element_290k.inc
 delete all
 noise v(outp,outn) Vsig lin 1 7e6 7e6 1
-setplot noise1
 let gain_to_out = onoise_spectrum/inoise_spectrum
 let nf_db = 10*log10(onoise_spectrum^2/onoise_rel^2)
 let n_element_nv = 1e9*onoise_rel/gain_to_out

@@ -21,11 +21,7 @@ set numdgt=15
 
 * source amplitude for 20 mV peak at the pad, from a real wake with the gates held
 save v(xdut.ga) v(xdut.gb) v(in) v(outp) v(outn)
-tran 2n 3u
-meas tran ga_wake find v(xdut.ga) at=2.95u
-meas tran gb_wake find v(xdut.gb) at=2.95u
-alter Vhold_a dc = $&ga_wake
-alter Vhold_b dc = $&gb_wake
+.include $ROOT/bench/hold_wake.inc
 op
 ac lin 1 7e6 7e6
 let source_amplitude = 0.02/abs(v(in))

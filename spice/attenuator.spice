@@ -3,10 +3,11 @@
 
 * coupling cap, bottom plate on the pad side
 XCa gate pad cap_cmim w=23u l=23u
-* Ca bottom plate to substrate, about 0.01 fF/um2
+* Ca bottom plate to substrate, estimated
 Cpad_plate pad vss 5f
 
-* shunt switch, R_on about 100 Ohm at ss_cold with shunt at vdd
+* shunt switch, R_on about 110 Ohm at tt and 460 Ohm at ss_cold with shunt at vdd, from its
+* gds in the ac bench's low-gain .op
 XMsh gate shunt plate vss sg13_lv_nmos w=16u l=0.13u ng=8
 * shunt cap for at least 21 dB of step at ff_hot
 XCs plate vss cap_cmim w=82u l=82u
