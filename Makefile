@@ -37,7 +37,7 @@ typical: all
 # Run once outside CI. The table in doc/ records the last run, missed rows too, and the
 # target then fails if the run did.
 crossings: all
-	status=0; signoff sim bench/crossings.toml ac noise thd headroom reset loop \
+	status=0; signoff sim bench/crossings.toml ac noise thd headroom reset loop -j $(JOBS) \
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec doc/crossings.rst \
 	  "make crossings (signoff sim bench/crossings.toml) on commit $$(git describe --always --dirty)" && exit $$status

@@ -7,7 +7,9 @@ from pathlib import Path
 CORNERS = {
     "ss_cold": "ss, 1.08 V, 0 C, wcs",
     "ff_hot_low": "ff, 1.08 V, 70 C, bcs",
-    "fs_hot_wcs": "fs, 1.2 V, 70 C, wcs",
+    "sf_hot_wcs_low": "sf (slow NMOS, fast PMOS), 1.08 V, 70 C, wcs",
+    "sf_hot_wcs_high": "sf (slow NMOS, fast PMOS), 1.32 V, 70 C, wcs",
+    "fs_hot_wcs": "fs (fast NMOS, slow PMOS), 1.2 V, 70 C, wcs",
     "ff_hot_wcs": "ff, 1.32 V, 70 C, wcs",
     "ss_cold_bcs": "ss, 1.08 V, 0 C, bcs",
     "ss_hot_bcs": "ss, 1.08 V, 70 C, bcs",
