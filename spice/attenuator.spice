@@ -3,8 +3,9 @@
 
 * coupling cap, bottom plate on the pad side
 XCa gate pad cap_cmim w=23u l=23u
-* Ca bottom plate to substrate, estimated
-Cpad_plate pad vss 5f
+* Ca bottom plate to substrate, estimated from the kit's Magic extraction rates for Metal5
+* (7.1 aF/um2 over the plate, 27.5 aF/um of edge)
+Cpad_plate pad vss 7f
 
 * shunt switch, R_on about 110 Ohm at tt and 460 Ohm at ss_cold with shunt at vdd, from its
 * gds in the ac bench's low-gain .op
