@@ -21,7 +21,7 @@ With the shunt line falling one clock (20 ns) before rst, the reset bench gave 1
 Noise figure over the row with the planned M1 current
 ------------------------------------------------------
 
-The noise figure misses the 5.5 dB row at ss_hot. Three attempts are recorded here, each a ``.noise`` run at 7 MHz on the schematic.
+The first cut missed the 5.5 dB row at ss_hot. Three attempts are recorded here, each a ``.noise`` run at 7 MHz on the schematic.
 
 #. M1 and I1 at 6 uA, It at 11 uA: 5.61 dB at tt. In weak inversion M1's noise current is about 2qI, so its input noise falls only with more current, and the M1 pair alone was 32% of the output noise.
 #. M1 and I1 at 8 uA: 5.35 dB at tt and 5.61 dB at ss_hot with a 24 um It, then 5.31 dB at tt and 5.57 dB at ss_hot once It was 11 fingers of the bias unit (44.2 uW at tt).
@@ -167,6 +167,48 @@ Each of these was met while the model bench was brought to agree with the whole-
 - The first fit drove gate a from a source and held gate b on another, and read the core's gain as the gate-to-output transfer. The model then gave 0.33 dB more gain than the whole path at tt. In the channel the reference gate is held only by its attenuator, about 0.8 pF, and the follower pair couples about 35 fF from one gate to the other, so the reference gate follows the input by about 4%. The core bench now records the current into the quiet gate as well, and the model carries that coupling as a capacitor between the gates. The error at tt fell to 0.04 dB.
 - With the gate on an ideal source, the input noise at the gate came out about 11% higher in power than the core gives on its capacitive gates, and the model's noise figure read 4.70 dB at tt against the noise bench's 4.40 dB. The noise and the tone for the third-order term were then taken from the core with its gates on the fitted attenuator capacitance, and the model read 4.34 dB.
 - The shunt branch was first a plain capacitance fitted over 2 to 12 MHz. At ss_cold the shunt switch has about 470 Ohm, a fifth of a radian with 11 pF at 7 MHz, and the lower setting then read 0.33 dB too much gain. The branch was made the switch's resistance in series with the capacitor, fitted from the closed less the open admittance, and ss_cold then read 0.03 dB.
+
+Revision 3: extraction that keeps the devices' own capacitance
+--------------------------------------------------------------
+
+signoff's extracted netlist of the core set ``pre_layout=0`` on all 266 MOS devices. In the kit's sg13_lv models that shortens the gate overlap ``lov`` by 9 nm and moves the charge length ``dlq``, an allowance that an extractor seeing inside the device would add back. Magic's capacitance extraction sees the wiring, Metal1 over the gate included, but not the overlap and fringe of the gate to its own contacts. The pad capacitance therefore read 65.7 fF at tt on the extraction against 71.0 fF on the schematic, although drawing can only add capacitance.
+
+The benches now simulate the project's own extraction (``make layout``): KLayout flattens the core, Magic extracts it with capacitance only (``layout/extract.tcl``), and ``layout/merge_fingers.py`` merges the parallel fingers of each device into one instance with ``ng`` fingers and leaves the kit's ``pre_layout = 1`` in place. Fingers merge where they share all four nets, and the 52 dummies whose four terminals sit on one net are left out. The 266 MOS devices become 14. signoff judges LVS and the wiring capacitance (539.5 fF, the same as its own extraction) on this netlist.
+
+Merging is not free of model effects. M1 alone (32u/0.2u at the follower's bias, tt) has 52.0 fF of gate capacitance as one device with four fingers and 56.8 fF as four devices of one finger, with or without ``pre_layout``. The per-device terms of the kit's model card are counted once for a device with ``ng`` fingers, as in the schematic, and once a finger when each finger is an instance of its own. On the same extraction at tt (``signoff sim`` of the ac bench, the ac deck of commit af56db1; schematic from make schematic-run on commit 364d80a, whose ac deck and circuits were the same):
+
+===========================  ==========  =================  ========
+Netlist                      pad (fF)    gain min (dB)      step (dB)
+===========================  ==========  =================  ========
+signoff's, pre_layout 0      65.73       22.06              21.74
+fingers apart, pre_layout 1  80.74       21.65              21.47
+merged, pre_layout 0         57.25       22.33              21.89
+merged, pre_layout 1         72.78       21.91              21.61
+schematic                    71.01       22.35              21.63
+===========================  ==========  =================  ========
+
+The merged netlist with the kit's allowance is what we sign off on. It stays at or above the schematic's pad capacitance at every corner (table in the README), while the netlist with the fingers apart counts the per-device terms of M1 four times.
+
+Revision 3: the model's distortion and noise
+--------------------------------------------
+
+Each was met while the model was held to the transistors on noise figure, pad capacitance and THD (``signoff sim signoff/lna.toml model`` at each corner, commit bb8e041).
+
+- The third-order term took only the pole pair out of the 7 and 21 MHz tones, while the terminated deck also loads the output with a pole near 36 MHz, so a3 read about 12% low (-59.3 at tt). A synthetic record with that load returned -49.3 for a true -59. The fit now divides each harmonic by the terminated deck's own transfer measured at 7, 14 and 21 MHz. At tt a3 became -66.8, and the model's HD3 -48.94 dBc against the transistors' -48.82.
+- The model had no second-order term, so its THD at 20 mV was its third harmonic alone (-50.0 dBc against -46.6 on the THD row at tt). A real a2 fitted from the tone gave HD2 of -72 dBc against the transistors' -51.0, because their second harmonic lies about 90 deg from u² at every corner. The model now carries a2 and a derivative term tau2·d(u²)/dt, and read HD2 -51.4 dBc at tt.
+- With en²(1 + fc/f) fitted from 1 kHz to 12 MHz, the flicker points pulled the white level down and the rise from output-side noise was missing. The model's noise figure read 0.18 dB low at ff_hot (4.76 against 4.95 dB). The fit now adds (2πf·tn)² and runs from 100 kHz to 20 MHz, and the error was 0.03 to 0.05 dB at every corner.
+- A model with a3's sign flipped still met the ``model_thd`` row (0.51 dB off), because THD sees the sign only through about 0.3 dB of compression. The third harmonic's phase against the cube of the fundamental moves by 180 deg, so the ``model_hd3_phase`` row holds it: 172 deg on that copy of the model, 1 to 12 deg on the fit. A copy with en² doubled read 2.08 dB off on ``model_noise_figure``.
+- In OpenVAF the flipped term had to be written as ``- a3*u*u*u``. Written as ``+ -a3*u*u*u`` it compiled into a model whose small-signal gain moved by 0.042 dB whatever a3 was.
+
+Revision 3: the small-signal benches
+------------------------------------
+
+Each was met in a reading of the benches and rerun with ``signoff sim`` at the four corners (commit dda897a against a38d962, core extracted).
+
+- The hold sources sat at 0 V behind 100 MOhm through the wake, so each floating gate drooped after release. At 3.6 us it was 4.0 to 4.5 mV below its stored level, and with the hold's own leakage the held gate in the ``.op`` sat 2.8 to 4.5 mV low. The holds now stay open during the wake, the gate is read 0.3 us after rst falls, and one ``.op`` corrects each source for the current that the gate leaks through its hold. The gates then sat within 0.01 mV of their stored level, and the rows moved by at most 0.02 dB of gain and 4.6 mV of headroom.
+- The reset loop was checked with the shunt closed only, although a high-gain wake spends its last 16 clocks with the shunt open. With only Ca and the gate on the node, unity gain moves from about 1.4 MHz to 27 to 33 MHz, and the margin fell to 99.8 deg at ss_cold (98.4 deg at worst in the crossings). ``pm_reset_deg`` is now the worse of the two cases.
+- The gain row's grid stopped at 11.9 MHz. The row now takes a linear sweep from 2 to 12 MHz with both ends, which read 0.016 to 0.022 dB lower.
+- The shunt switch's comment gave about 100 Ohm at ss_cold. Its gds in the ac bench's low-gain ``.op`` gives 465 Ohm there (0.66 V of gate drive) and 109 Ohm at tt, and the comment now says so. The gain step still met its row, 21.65 dB at ss_cold.
 
 Sequencer die size
 ------------------
