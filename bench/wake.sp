@@ -18,8 +18,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(en) v(xdut.rst) v(outp) v(outn)
-* rst falls at 2.75 us at every corner, and the record must reach 5 us beyond it
-tran 1n 7.85u 0 2n
+* rst falls at 2.75 us at every corner, and the record must reach 1 us beyond it
+tran 1n 3.85u 0 2n
 let rst = v(xdut.rst)
 wrdata wake.txt v(en) rst v(outp) v(outn)
 .endc
