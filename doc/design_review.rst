@@ -175,8 +175,8 @@ The release of revision 2, which met every row on the extracted core, was read a
    * - DR-17
      - The model's third-order term ignored its deck's output load, it had no second-order term, and no row held its noise, pad capacitance or distortion: a doubled en² and a flipped a3 left both model rows met.
      - major
-     - The load taken out of both tones, a second-order term, and rows for the noise figure (0.3 dB), pad capacitance (5 fF) and THD (1 dB) against transistor runs at every corner.
-     - rows model_noise_figure @FIG:model_nf_error_worst@ dB, model_input_capacitance @FIG:model_cin_error_worst@ fF and model_thd @FIG:model_thd_error_worst@ dB at their worst corners; the fit test with a load pole in ``tests/test_model_fit.py``; on copies of ``model/lna.va`` at tt, en² doubled gave model_noise_figure @FIG:mutation_en2_nf_error@ dB and a3 flipped gave model_thd @FIG:mutation_a3_thd_error@ dB (model bench, ``signoff sim``, not committed).
+     - The load taken out of both tones, a second-order term, and rows for the noise figure (0.3 dB), pad capacitance (5 fF), THD (1 dB) and the third harmonic's phase (45 deg) against transistor runs at every corner.
+     - rows model_noise_figure @FIG:model_nf_error_worst@ dB, model_input_capacitance @FIG:model_cin_error_worst@ fF and model_thd @FIG:model_thd_error_worst@ dB at their worst corners; the fit test with a load pole in ``tests/test_model_fit.py``; on copies of ``model/lna.va`` at commit bb8e041, tt (model bench, ``signoff sim``, not committed), en² doubled gave model_noise_figure 2.08 dB, and a3 flipped gave model_thd 0.51 dB, still met, so the row model_hd3_phase (45 deg) was added, which read 172 deg on that copy.
    * - DR-18
      - The crossings table's fast-PMOS crossing ran fs, which the kit's corner library marks as fast NMOS and slow PMOS.
      - major
@@ -191,7 +191,7 @@ The release of revision 2, which met every row on the extracted core, was read a
      - The small-signal decks held the gates at 0 V through 100 MOhm during the wake, so the gates drooped 3 to 4 mV before they were read.
      - minor
      - Holds open during the wake and set to the level read at release.
-     - ac, noise, headroom and loop rows rerun at the four corners; gate_shift_mv at tt @FIG:gate_shift_before_tt@ mV before and @FIG:gate_shift_after_tt@ mV after (``signoff sim``, ac bench).
+     - ac, noise, headroom and loop rows rerun at the four corners; the held gate against its stored level at tt was -4.01 mV before (commit a38d962) and +0.0002 mV after (commit dda897a), from ``signoff sim`` of the ac bench.
    * - R4-1
      - The README and the datasheet said that the reset stores the follower offset. It stores M2's, while M1's and M3's reach the output at about 2.6 and 2.3 mV per mV (RV-2's regression).
      - minor
@@ -222,3 +222,14 @@ The release of revision 2, which met every row on the extracted core, was read a
      - minor
      - ``make typical`` and ``make test`` shown first with what they print and how long they take, ``requirements.txt`` pinned, and the documents say what was run.
      - ``make venv`` from the pinned ``requirements.txt`` in a fresh venv, ``pip freeze`` equal to the pins.
+   * - R4-7
+     - ``.ci/run`` took 3491 s on a clean clone of commit 7f122e4 on the machine of the last landing, against the 30 minutes that CI aims at, set by the twelve whole-channel runs, which started only after the reset and drift samples and ran eight and then four at a time.
+     - major
+     - The project's extraction with merged fingers, a wake hold of 1 us after release in place of 5 us (same verdicts and figures at all eight wake runs), and twice as many sign-off jobs as cores, so that all twelve whole-channel runs start together. The KLU solver and a shorter reset count were timed and not taken (Design failures, Revision 3: CI time).
+     - ``.ci/run`` on a clean clone of commit @FIG:final_commit@: @FIG:ci_seconds@ s.
+   * - R4-8
+     - Comments claimed what the devices do not do: the shunt switch had "about 100 Ohm at ss_cold" (its gds gives 465 Ohm there), and Ca's bottom plate had 0.01 fF/um² where the kit's Metal5 rates give 6.8 fF over the plate.
+     - minor
+     - Comments corrected from the devices' operating points, and the plate's estimate raised from 5 to 7 fF.
+     - ac bench's low-gain ``.op`` (commit dda897a): 109 Ohm at tt, 465 Ohm at ss_cold; gain_step row @FIG:gain_step_worst@ dB (@FIG:gain_step_worst_corner@).
+

@@ -100,7 +100,7 @@ Not written yet: make datasheet writes this part from the sign-off run.
 
 ### Pad capacitance of the two extractions
 
-Magic's capacitance extraction does not see the capacitance between a gate and its own contacts, while signoff's extracted netlist sets the kit's pre_layout = 0 on every MOS, which shortens the modelled gate overlap and drops its fringe term. signoff's own extraction can therefore read below the schematic. The project's extraction keeps pre_layout = 1, which may count the Metal1-to-gate capacitance twice, so the truth lies between the two extractions, and we sign off on the project's, which is the conservative side. The table gives the input_capacitance figure on the schematic and on both extractions.
+Magic's capacitance extraction does not see the capacitance between a gate and its own contacts, while signoff's extracted netlist sets the kit's pre_layout = 0 on every MOS, which shortens the modelled gate overlap and moves its charge length. signoff's own extraction can therefore read below the schematic. The project's extraction keeps pre_layout = 1, which may count the Metal1-to-gate capacitance twice, so the truth lies between the two extractions, and we sign off on the project's, which is the conservative side. It merges each device's parallel fingers into one device, so the model's per-device terms count once, as in the schematic. With every finger a device of its own, the same extraction read about 8 fF more at tt (Design failures in `doc/failures.rst`, Revision 3). The table gives the input_capacitance figure on the schematic and on both extractions.
 
 <!-- make datasheet: capacitance -->
 
