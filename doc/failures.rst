@@ -210,6 +210,19 @@ Each was met in a reading of the benches and rerun with ``signoff sim`` at the f
 - The gain row's grid stopped at 11.9 MHz. The row now takes a linear sweep from 2 to 12 MHz with both ends, which read 0.016 to 0.022 dB lower.
 - The shunt switch's comment gave about 100 Ohm at ss_cold. Its gds in the ac bench's low-gain ``.op`` gives 465 Ohm there (0.66 V of gate drive) and 109 Ohm at tt, and the comment now says so. The gain step still met its row, 21.65 dB at ss_cold.
 
+Revision 3: CI time
+-------------------
+
+``.ci/run`` on a clean clone of commit 7f122e4 took 3491 s on the machine of the last landing. Two causes set it. Each whole-channel run was long, and the runs started late. signoff starts its runs in the order of the rows, the locked rows first, so the twelve whole-channel runs started only after every ac, noise, thd, reset and drift run, and with one run a core the four function runs waited for the eight wake runs. Each lever below was timed on this machine, one ngspice run a core, unless it says otherwise.
+
+- Merged fingers. With the project's extraction (14 MOS devices in the core in place of 266), a reset sample took about 3 s at tt against 13 s, and the model bench 10 s against 24 s. The whole-channel runs, where the sequencer's 910 transistors dominate, gained less: at tt the function run took 509 s on the merged core against 632 s on signoff's own extraction, and the wake run with its 1 us hold 466 s against 651 s (``signoff sim``, each with one other whole-channel run beside it, commits 26babed and 2b10476, whose circuits and decks were the same).
+- Hold after release. The wake deck held 5 us after rst fell, to read the settled value, while the outputs move by less than 25 uV after the first microsecond. On the 5 us records of the eight wake runs (four corners, both gain settings, merged core, commits af56db1 to dad2d7c, whose circuits and wake deck were the same), ``bench/post/ready.py`` gave the same verdict and the same ready_us to the last printed digit with a 1 us hold as with 5 us, and settle_us moved by 0.6 ns at most. Between 1 and 5 us after release no output moved by more than 24 uV (ff_hot, gain_lo 1). The deck now stops 1 us after release. With the 5 us hold a wake run took 841 to 868 s at the other corners, four runs side by side, and with 1 us the tt run took 466 s with one run beside it.
+- Start order. The Makefile gives ``signoff run signoff/lna.toml`` twice as many jobs as cores, so that the twelve whole-channel runs start together and share the cores with the rest, and no run waits for a free thread behind them.
+- KLU. At tt the function run took 614 s with KLU against 660 s without it, and the wake run with its 5 us hold 926 s against 1055 s (the four runs side by side, merged core). The gain is 7 to 12%, and KLU had stopped a whole-channel run before (Time step too small at a clock edge), so it stays out until the twelve runs complete with it twice in a row, which would cost two full sets of whole-channel runs.
+- Reset count. The outputs settle at gain_lo 0 about 20 ns after the shunt opens, and at gain_lo 1 they settle 0.42 us before release at ss_hot, only 0.10 us (five clocks) before the shunt would open. A shorter RESET state would save at most five clocks, 4% of a wake run, with no margin left, so NR stays at 100.
+
+``.ci/run`` on a clean clone of commit @FIG:final_commit@ then took @FIG:ci_seconds@ s on 8 cores, with every run complete.
+
 Sequencer die size
 ------------------
 
