@@ -2,26 +2,26 @@
 
 # Model receive window with echoes
 
-A 120 us receive window at the highest gain, from the fitted Verilog-A model at tt, make model-echo on commit 6d9b4b7, fitted by signoff sim signoff/lna.toml model --corner tt.
+A 120 us receive window at the highest gain, from the fitted Verilog-A model at tt, make model-echo on commit 3ae01cf-dirty, fitted by signoff sim signoff/lna.toml model --corner tt.
 The element sends a 7 MHz burst with 100% fractional bandwidth every 10 us, each 6 dB below the last,
-from 20 mV at the pad. The noise is a white source at the element (seed 7) of 31.5 nV/rtHz,
+from 20 mV at the pad. The noise is a white source at the element (seed 7) of 32.2 nV/rtHz,
 the model's .noise density at 7 MHz referred to the element source with the element at 290 K,
-since ngspice devices are silent in a transient. The output noise between the echoes is 1.72 mV rms.
+since ngspice devices are silent in a transient. The output noise between the echoes is 1.71 mV rms.
 The first echo below the output noise is the one at 85 us (0.079 mV at the pad).
 
 ![Receive window](model_echo.png)
 
 | Echo at (us) | Peak at the pad (mV) | Peak at the output (mV) | Peak over output noise (dB) |
 |---|---|---|---|
-| 5 | 19.9 | 270 | 43.9 |
-| 15 | 9.95 | 137 | 38.1 |
-| 25 | 4.99 | 69.1 | 32.1 |
-| 35 | 2.5 | 34.7 | 26.1 |
-| 45 | 1.25 | 17.4 | 20.1 |
-| 55 | 0.628 | 8.71 | 14.1 |
-| 65 | 0.315 | 4.36 | 8.1 |
-| 75 | 0.158 | 2.19 | 2.1 |
-| 85 | 0.079 | 1.1 | -3.9 |
-| 95 | 0.0396 | 0.549 | -9.9 |
-| 105 | 0.0199 | 0.275 | -15.9 |
-| 115 | 0.00995 | 0.138 | -21.9 |
+| 5 | 19.8 | 265 | 43.8 |
+| 15 | 9.95 | 135 | 38.0 |
+| 25 | 4.98 | 67.9 | 32.0 |
+| 35 | 2.5 | 34.1 | 26.0 |
+| 45 | 1.25 | 17.1 | 20.0 |
+| 55 | 0.628 | 8.56 | 14.0 |
+| 65 | 0.315 | 4.29 | 8.0 |
+| 75 | 0.158 | 2.15 | 2.0 |
+| 85 | 0.079 | 1.08 | -4.0 |
+| 95 | 0.0396 | 0.54 | -10.0 |
+| 105 | 0.0198 | 0.271 | -16.0 |
+| 115 | 0.00995 | 0.136 | -22.0 |

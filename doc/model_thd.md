@@ -2,24 +2,32 @@
 
 # Model THD against level
 
-THD of a 7 MHz tone against its peak at the pad, from the fitted Verilog-A model at tt, make model-thd on commit 6d9b4b7, fitted by signoff sim signoff/lna.toml model --corner tt.
-The model carries the third-order term only, so THD here is its third harmonic. The transistors clip
-from about 40 mV at the pad in the highest setting, which the model does not show, so its figures
-above about 30 mV there are not the channel's.
+THD of a 7 MHz tone against its peak at the pad, from the fitted Verilog-A model at tt, make model-thd on commit 3ae01cf, fitted by signoff sim signoff/lna.toml model --corner tt.
+The model's second- and third-order terms are fitted at 20 mV on the pad in the highest setting. The
+squares are the whole path on transistors at 20 mV, from the same netlist and corner. The transistors
+clip from about 40 mV at the pad in the highest setting, which the model does not show, so its
+figures above about 30 mV there are not the channel's.
 
 ![THD against level](model_thd.png)
 
+| Setting | Model THD at 20 mV (dBc) | Transistors' THD at 20 mV (dBc) |
+|---|---|---|
+| highest gain | -47.1 | -46.6 |
+| gain_lo | -72.9 | -80.7 |
+
+At gain_lo the model's THD at 20 mV lies 7.7 dB above the transistors', so that curve is not the channel's.
+
 | Peak at the pad (mV) | Output, highest gain (mV) | THD, highest gain (dBc) | Output, gain_lo (mV) | THD, gain_lo (dBc) |
 |---|---|---|---|---|
-| 1 | 13.99 | -102.0 | 1.142 | -129.7 |
-| 2 | 27.98 | -90.1 | 2.283 | -127.9 |
-| 3 | 41.96 | -83.0 | 3.425 | -125.3 |
-| 5 | 69.9 | -74.2 | 5.708 | -117.4 |
-| 7 | 97.78 | -68.3 | 7.992 | -111.6 |
-| 10 | 139.4 | -62.1 | 11.42 | -105.5 |
-| 14 | 194.6 | -56.2 | 15.98 | -99.8 |
-| 20 | 275.9 | -50.0 | 22.83 | -93.6 |
-| 28 | 381 | -44.0 | 31.96 | -87.8 |
-| 40 | 528.4 | -37.6 | 45.65 | -81.6 |
-| 50 | 638.4 | -33.4 | 57.05 | -77.7 |
-| 60 | 733.8 | -29.9 | 68.44 | -74.5 |
+| 1 | 13.75 | -77.4 | 1.138 | -99.1 |
+| 2 | 27.49 | -71.3 | 2.276 | -93.0 |
+| 3 | 41.23 | -67.7 | 3.415 | -89.5 |
+| 5 | 68.68 | -63.0 | 5.691 | -85.0 |
+| 7 | 96.06 | -59.7 | 7.968 | -82.1 |
+| 10 | 137 | -55.9 | 11.38 | -79.0 |
+| 14 | 191 | -51.9 | 15.93 | -76.1 |
+| 20 | 270.8 | -47.1 | 22.76 | -72.9 |
+| 28 | 373.4 | -42.0 | 31.86 | -70.0 |
+| 40 | 516.1 | -36.1 | 45.51 | -66.8 |
+| 50 | 621.3 | -32.1 | 56.87 | -64.7 |
+| 60 | 710.6 | -28.6 | 68.23 | -63.0 |
