@@ -2,7 +2,7 @@
 
 # Model receive window with echoes
 
-A 120 us receive window at the highest gain, from the fitted Verilog-A model at tt, make model-echo on commit 3ae01cf-dirty, fitted by signoff sim signoff/lna.toml model --corner tt.
+A 120 us receive window at the highest gain, from the fitted Verilog-A model at tt, make model-echo on commit 07f62e1, fitted by signoff sim signoff/lna.toml model --corner tt.
 The element sends a 7 MHz burst with 100% fractional bandwidth every 10 us, each 6 dB below the last,
 from 20 mV at the pad. The noise is a white source at the element (seed 7) of 32.2 nV/rtHz,
 the model's .noise density at 7 MHz referred to the element source with the element at 290 K,
