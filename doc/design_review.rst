@@ -156,7 +156,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
 Revision 3
 ----------
 
-The release of revision 2, which met every row on the extracted core, was read again part by part (circuits and benches, layout, model and flow, documents), with single runs outside the project, which found DR-16 to DR-20 and the lesser points R4-1 to R4-6. Figures in this table are from ``signoff run signoff/lna.toml`` on commit @FIG:final_commit@, on the project's own extraction of the core wherever a bench instantiates it, unless a row names another run.
+The release of revision 2, which met every row on the extracted core, was read again part by part (circuits and benches, layout, model and flow, documents), with single runs outside the project, which found DR-16 to DR-20 and the lesser points R4-1 to R4-6. Figures in this table are from ``signoff run signoff/lna.toml`` on commit 9c22275, on the project's own extraction of the core wherever a bench instantiates it, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -171,17 +171,17 @@ The release of revision 2, which met every row on the extracted core, was read a
      - signoff's extraction sets the kit's pre_layout = 0 on every MOS, and Magic's capacitance extraction does not see a gate's capacitance to its own contacts, so the extracted pad capacitance read 65.7 fF at tt against 71.0 fF on the schematic (commit 364d80a).
      - major
      - Sign-off on the project's own extraction (Magic, capacitance only, pre_layout = 1, each device's parallel fingers merged), the conservative side, with the pad capacitance of both extractions printed and a 'tool:' row in the pending list.
-     - every row on that netlist. Pad capacitance at tt: @FIG:cin_signed_tt@ fF signed off, @FIG:cin_schematic_tt@ fF on the schematic and @FIG:cin_bracket_tt@ fF on signoff's extraction (``make datasheet``, README and datasheet); @FIG:cin_order@. Gain row @FIG:gain_min@ dB (@FIG:gain_min_corner@), noise row @FIG:nf_ss_hot@ dB (ss_hot).
+     - every row on that netlist. Pad capacitance at tt: 74.80 fF signed off, 73.03 fF on the schematic and 67.75 fF on signoff's extraction (``make datasheet``, README and datasheet); the signed-off extraction read at least the schematic at every corner (73.47 to 76.97 fF against 71.58 to 75.40 fF). Gain row 21.01 dB (ff_hot), noise row 5.099 dB (ss_hot).
    * - DR-17
      - The model's third-order term ignored its deck's output load, it had no second-order term, and no row held its noise, pad capacitance or distortion: a doubled en² and a flipped a3 left both model rows met.
      - major
      - The load taken out of both tones, a second-order term, and rows for the noise figure (0.3 dB), pad capacitance (5 fF), THD (1 dB) and the third harmonic's phase (45 deg) against transistor runs at every corner.
-     - rows model_noise_figure @FIG:model_nf_error_worst@ dB, model_input_capacitance @FIG:model_cin_error_worst@ fF and model_thd @FIG:model_thd_error_worst@ dB at their worst corners; the fit test with a load pole in ``tests/test_model_fit.py``; on copies of ``model/lna.va`` at commit bb8e041, tt (model bench, ``signoff sim``, not committed), en² doubled gave model_noise_figure 2.08 dB, and a3 flipped gave model_thd 0.51 dB, still met, so the row model_hd3_phase (45 deg) was added, which read 172 deg on that copy.
+     - rows model_noise_figure 0.059 dB, model_input_capacitance 1.82 fF and model_thd 0.69 dB at their worst corners; the fit test with a load pole in ``tests/test_model_fit.py``; on copies of ``model/lna.va`` at commit bb8e041, tt (model bench, ``signoff sim``, not committed), en² doubled gave model_noise_figure 2.08 dB, and a3 flipped gave model_thd 0.51 dB, still met, so the row model_hd3_phase (45 deg) was added, which read 172 deg on that copy.
    * - DR-18
      - The crossings table's fast-PMOS crossing ran fs, which the kit's corner library marks as fast NMOS and slow PMOS.
      - major
      - sf at 70 C with wcs resistors and capacitors, at 1.08 and 1.32 V, added to ``bench/crossings.toml``, and fs labelled as what it is.
-     - ``make crossings`` on commit @FIG:crossings_commit@: @FIG:crossings_sf_result@.
+     - ``make crossings`` on commit e4976e7: every row met at both sf crossings, with I1 margin 79.6 mV, M1 margin 105.6 mV and noise figure 5.137 dB at 1.08 V, the lower supply.
    * - DR-19
      - The documents gave figures that no current run makes (DR-15's sleep figures, a noise figure pending with 5.57 dB), the README's Extracted columns held margins and phase margins from schematic blocks, a datasheet generator that printed met for every row passed every test, and the run label came from ``git describe`` when the datasheet was made.
      - major
@@ -201,17 +201,17 @@ The release of revision 2, which met every row on the extracted core, was read a
      - An array of thousands of channels meets the offset's tail, which the worst of 30 samples a corner does not show.
      - minor
      - The datasheet gives the signed mean and standard deviation at each corner and the standard deviations from the mean to the 25 mV limit.
-     - known-answer test in ``tests/test_datasheet.py``; standard deviation @FIG:offset_sigma_worst@ mV at worst (@FIG:offset_sigma_worst_corner@), @FIG:offset_distance_least@ standard deviations to the limit at the nearest corner.
+     - known-answer test in ``tests/test_datasheet.py``; standard deviation 5.88 mV at worst (ss_cold), 3.89 (3.60 with the reset noise added) standard deviations to the limit at the nearest corner.
    * - R4-3
      - The reset freezes the gates' noise at release, which the mismatch samples do not hold, because ngspice devices are silent in a transient.
      - minor
      - The reset_noise bench estimates it with .noise, printed at each corner beside the offset in the datasheet, with no row.
-     - reset_noise bench: @FIG:reset_noise_output_worst@ mV rms at the output and @FIG:reset_noise_gate_worst@ uV rms at the gates (@FIG:reset_noise_worst_corner@), an estimate from .noise.
+     - reset_noise bench: 2.85 mV rms at the output and 176.8 uV rms at the gates (ff_hot, ``make reset-noise`` on commit 9c22275), an estimate from .noise.
    * - R4-4
      - The loop bench checked the reset loop with the shunt closed only, while a high-gain wake spends its last 16 clocks of reset with the shunt open.
      - minor
      - The loop bench checks both shunt states, and pm_reset_deg takes the worse.
-     - stability_reset row @FIG:pm_reset_worst@ deg (@FIG:pm_reset_worst_corner@); shunt open @FIG:pm_reset_shunt_open_worst@ deg at worst, in the results table.
+     - stability_reset row 99.79 deg (ss_cold); shunt open 99.79 deg at worst, in the results table.
    * - R4-5
      - With rst_n and en both high at power-up, the flops start at random, and a start with ready high holds its own clock.
      - minor
@@ -226,10 +226,10 @@ The release of revision 2, which met every row on the extracted core, was read a
      - ``.ci/run`` took 3491 s on a clean clone of commit 7f122e4 on the machine of the last landing, against the 30 minutes that CI aims at, set by the twelve whole-channel runs, which started only after the reset and drift samples and ran eight and then four at a time.
      - major
      - The project's extraction with merged fingers, a wake hold of 1 us after release in place of 5 us (same verdicts and figures at all eight wake runs), and twice as many sign-off jobs as cores, so that all twelve whole-channel runs start together. The KLU solver and a shorter reset count were timed and not taken (Design failures, Revision 3: CI time).
-     - ``.ci/run`` on a clean clone of commit @FIG:final_commit@: @FIG:ci_seconds@ s.
+     - ``.ci/run`` on a clean clone of commit 9c22275: 1062 s.
    * - R4-8
      - Comments claimed what the devices do not do: the shunt switch had "about 100 Ohm at ss_cold" (its gds gives 465 Ohm there), and Ca's bottom plate had 0.01 fF/um² where the kit's Metal5 rates give 6.8 fF over the plate.
      - minor
      - Comments corrected from the devices' operating points, and the plate's estimate raised from 5 to 7 fF.
-     - ac bench's low-gain ``.op`` (commit dda897a): 109 Ohm at tt, 465 Ohm at ss_cold; gain_step row @FIG:gain_step_worst@ dB (@FIG:gain_step_worst_corner@).
+     - ac bench's low-gain ``.op`` (commit dda897a): 109 Ohm at tt, 465 Ohm at ss_cold; gain_step row 21.37 dB (ff_hot, extracted).
 

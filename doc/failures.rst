@@ -187,6 +187,26 @@ merged, pre_layout 1         72.78       21.91              21.61
 schematic                    71.01       22.35              21.63
 ===========================  ==========  =================  ========
 
+Every row then ran on the new netlist. The table gives each row's worst figure in ``signoff run signoff/lna.toml`` on commit 364d80a (signoff's extraction) and on commit 9c22275 (the project's), which also holds the benches' held gates and full gain band and Ca's bottom plate at 7 fF in place of 5 fF (below). No row was lost.
+
+=================================  ===============  ===============  ======
+Row                                364d80a          9c22275          Limit
+=================================  ===============  ===============  ======
+gain (dB)                          21.20 ff_hot     21.01 ff_hot     ≥ 20
+gain_step (dB)                     21.52 ff_hot     21.37 ff_hot     ≥ 20
+input_capacitance (fF)             67.49 ff_hot     76.97 ff_hot     ≤ 100
+noise_figure (dB)                  5.035 ss_hot     5.099 ss_hot     ≤ 5.5
+thd (dBc)                          -45.58 ss_cold   -45.48 ss_cold   ≤ -40
+offset (mV)                        14.96 ss_cold    12.58 tt         ≤ 25
+drift (mV)                         0.391 ff_hot     0.521 ff_hot     ≤ 100
+wake (us)                          2.546 ss_cold    2.546 ss_cold    ≤ 3
+function (dB)                      22.21 ff_hot     22.03 ff_hot     ≥ 20
+power (uW)                         45.21 tt         45.21 tt         ≤ 48
+model_gain (dB)                    0.137 ff_hot     0.147 ff_hot     ≤ 0.5
+=================================  ===============  ===============  ======
+
+The offset samples draw one mismatch for each merged device in place of one a finger. The kit scales the threshold's spread as one over the square root of the device's whole area, so the statistics are the same, but the draws, and so each sample, differ.
+
 The merged netlist with the kit's allowance is what we sign off on. It stays at or above the schematic's pad capacitance at every corner (table in the README), while the netlist with the fingers apart counts the per-device terms of M1 four times.
 
 Revision 3: the model's distortion and noise
@@ -221,7 +241,7 @@ Revision 3: CI time
 - KLU. At tt the function run took 614 s with KLU against 660 s without it, and the wake run with its 5 us hold 926 s against 1055 s (the four runs side by side, merged core). The gain is 7 to 12%, and KLU had stopped a whole-channel run before (Time step too small at a clock edge), so it stays out until the twelve runs complete with it twice in a row, which would cost two full sets of whole-channel runs.
 - Reset count. The outputs settle at gain_lo 0 about 20 ns after the shunt opens, and at gain_lo 1 they settle 0.42 us before release at ss_hot, only 0.10 us (five clocks) before the shunt would open. A shorter RESET state would save at most five clocks, 4% of a wake run, with no margin left, so NR stays at 100.
 
-``.ci/run`` on a clean clone of commit @FIG:final_commit@ then took @FIG:ci_seconds@ s on 8 cores, with every run complete.
+``.ci/run`` on a clean clone of commit 9c22275 then took 1062 s on 8 cores, with every run complete.
 
 Sequencer die size
 ------------------

@@ -50,7 +50,12 @@ In every testbench the element drives a 100 fF pad through a 1 nH bond wire, and
 
 <!-- make datasheet: corners -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+| Corner | MOS | vdd (V) | Temperature (C) | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typ |
+| ss_cold | ss | 1.08 | 0 | wcs |
+| ss_hot | ss | 1.08 | 70 | wcs |
+| ff_hot | ff | 1.32 | 70 | bcs |
 
 <!-- make datasheet: end of corners -->
 
@@ -60,7 +65,8 @@ Each figure in the table comes from one of two runs of the testbenches in ngspic
 
 <!-- make datasheet: runs -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+- Sign-off run: signoff run signoff/lna.toml on commit 9c22275.
+- Schematic run: make schematic-run (signoff sim --schematic) on commit 9c22275.
 
 <!-- make datasheet: end of runs -->
 
@@ -70,7 +76,37 @@ Min and max run over the row's corners, and the worst corner is named beside the
 
 <!-- make datasheet: electrical -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+| Parameter | Limit | Unit | Schematic min | Schematic typ | Schematic max | Sign-off min | Sign-off typ | Sign-off max | Sign-off netlist | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| **Small signal** | | | | | | | | | | |
+| Gain, pad to output, 2 to 12 MHz, high setting | ≥ 20 | dB | 21.49 (ff_hot) | 22.34 | 22.71 | 21.01 (ff_hot) | 21.89 | 22.28 | extracted core | met |
+| Gain step at 7 MHz with gain_lo | ≥ 20 | dB | 21.38 (ff_hot) | 21.63 | 21.66 | 21.37 (ff_hot) | 21.61 | 21.64 | extracted core | met |
+| Capacitance added at the pad, 7 MHz | ≤ 100 | fF | 71.58 | 73.03 | 75.40 (ff_hot) | 73.47 | 74.80 | 76.97 (ff_hot) | extracted core | met |
+| Noise figure at 7 MHz, 290 K source | ≤ 5.5 | dB | 4.081 | 4.417 | 5.051 (ss_hot) | 4.121 | 4.462 | 5.099 (ss_hot) | extracted core | met |
+| Noise figure at 7 MHz, tt | ≤ 4 (stretch) | dB | – | 4.417 | – | – | 4.462 | – | extracted core | missed, stretch |
+| **Large signal, time and power** | | | | | | | | | | |
+| THD, 20 mV peak at 7 MHz | ≤ -40 | dBc | -47.35 | -46.85 | -45.81 (ss_cold) | -47.07 | -46.56 | -45.48 (ss_cold) | extracted core | met |
+| Output offset after reset, 30 samples a corner | ≤ 25 | mV | 0.09270 | 4.708 | 14.58 (ss_cold) | 0.01077 | 5.006 | 12.58 (tt) | extracted core | met |
+| Output drift over 120 us, 10 samples a corner | ≤ 100 | mV | 0.01230 | 0.09292 | 0.5161 (ff_hot) | 0.0002958 | 0.04983 | 0.5209 (ff_hot) | extracted core | met |
+| Wake, en to reset release, both gain settings | ≤ 3 | us | not run | not run | not run | 2.545 | 2.546 | 2.546 (ss_cold) | extracted core | met |
+| Whole channel, 7 MHz gain after ready | ≥ 20 | dB | not run | not run | not run | 22.03 (ff_hot) | 22.81 | 23.17 | extracted core | met |
+| Active power with the clock pin, tt | ≤ 48 | uW | not run | not run | not run | – | 45.21 | – | extracted core | met |
+| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | 105.1 | – | 565.3 (ff_hot) | 105.1 | – | 563.3 (ff_hot) | extracted core | missed, stretch |
+| **Stability and margins** | | | | | | | | | | |
+| Phase margin, reset switches open | ≥ 45 | deg | 110.9 (ss_cold) | 113.6 | 118.3 | 110.9 (ss_cold) | 113.6 | 118.3 | schematic with the drawn wiring | met |
+| Phase margin, reset switches closed, worse shunt state | ≥ 45 | deg | 99.79 (ss_cold) | 104.8 | 105.7 | 99.79 (ss_cold) | 104.8 | 105.7 | schematic with the drawn wiring | met |
+| Phase margin, reset switches closed, shunt open | – | deg | 99.79 (ss_cold) | 104.8 | 105.7 | 99.79 (ss_cold) | 104.8 | 105.7 | schematic with the drawn wiring | – |
+| I1 margin at the signal peak | ≥ 20 | mV | 40.93 (ff_hot) | 101.3 | 147.5 | 40.93 (ff_hot) | 101.3 | 147.5 | schematic with the drawn wiring | met |
+| M1 margin at the signal peak | ≥ 20 | mV | 78.29 (ff_hot) | 183.0 | 265.6 | 78.29 (ff_hot) | 183.0 | 265.6 | schematic with the drawn wiring | met |
+| It margin at the signal peak | ≥ 20 | mV | 34.75 (ss_cold) | 261.8 | 509.1 | 34.75 (ss_cold) | 261.8 | 509.1 | schematic with the drawn wiring | met |
+| Shunt line movement with gain_lo pulsed, tt | ≤ 60 | mV | not run | not run | not run | – | 0.001041 | – | extracted core | met |
+| **Verilog-A model** | | | | | | | | | | |
+| Model against the transistors, 7 MHz gain, worse setting | ≤ 0.5 | dB | not run | not run | not run | 0.06179 | 0.07149 | 0.1475 (ff_hot) | model against the extracted core | met |
+| Model against the transistors, noise figure at 7 MHz | ≤ 0.3 | dB | not run | not run | not run | 0.03803 | 0.05530 | 0.05942 (ss_cold) | model against the extracted core | met |
+| Model against the transistors, pad capacitance at 7 MHz | ≤ 5 | fF | not run | not run | not run | 1.078 | 1.343 | 1.815 (ff_hot) | model against the extracted core | met |
+| Model against the transistors, THD of 20 mV at 7 MHz | ≤ 1 | dB | not run | not run | not run | 0.2834 | 0.5042 | 0.6866 (ss_cold) | model against the extracted core | met |
+| Model against the transistors, third harmonic's phase | ≤ 45 | deg | not run | not run | not run | 1.261 | 7.329 | 11.31 (ss_cold) | model against the extracted core | met |
+| Model 7 MHz gain, high setting, tt | ≥ 20 | dB | not run | not run | not run | – | 22.77 | – | model against the extracted core | met |
 
 <!-- make datasheet: end of electrical -->
 
@@ -82,7 +118,16 @@ The sequencer's rows have no process corner. Its benches run in Icarus, on the R
 
 <!-- make datasheet: logic -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+From signoff run signoff/lna.toml on commit 9c22275.
+
+| Parameter | Limit | Unit | Figure | Status |
+|---|---|---|---|---|
+| Sequencer bench and reset test, failures | ≤ 0 |  | 0 | met |
+| Routed sequencer, DRC and antenna violations | ≤ 0 |  | 0 | met |
+| Setup slack, slow corner, 5% derate | ≥ 0 | ns | 5.714 | met |
+| Hold slack, slow corner, 5% derate | ≥ 0 | ns | 0.4270 | met |
+| Setup slack, fast corner, 5% derate | ≥ 0 | ns | 5.825 | met |
+| Hold slack, fast corner, 5% derate | ≥ 0 | ns | 0.1110 | met |
 
 <!-- make datasheet: end of logic -->
 
@@ -94,7 +139,14 @@ The reset also freezes on the gates the noise that they carry when the switches 
 
 <!-- make datasheet: offset -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+From signoff run signoff/lna.toml on commit 9c22275 (offset samples, extracted core) and make reset-noise (signoff sim, reset_noise bench, extracted core) on commit 9c22275 (reset noise).
+
+| Corner | Mean (mV) | Standard deviation (mV) | Worst sample (mV) | Reset noise, gates (uV rms) | Reset noise, output (mV rms) | Standard deviations to the limit | With the reset noise |
+|---|---|---|---|---|---|---|---|
+| tt | -1.337 | 5.845 | 12.58 | 159.4 | 2.707 | 4.05 | 3.67 |
+| ss_cold | -2.147 | 5.878 | 12.53 | 139.2 | 2.409 | 3.89 | 3.60 |
+| ss_hot | -1.880 | 5.159 | 11.43 | 163.0 | 2.651 | 4.48 | 3.99 |
+| ff_hot | -0.9295 | 5.498 | 12.18 | 176.8 | 2.847 | 4.38 | 3.89 |
 
 <!-- make datasheet: end of offset -->
 
@@ -104,7 +156,14 @@ Magic's capacitance extraction does not see the capacitance between a gate and i
 
 <!-- make datasheet: capacitance -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+| Corner | Schematic (fF) | Project's extraction, signed off (fF) | signoff's extraction (fF) |
+|---|---|---|---|
+| tt | 73.03 | 74.80 | 67.75 |
+| ss_cold | 71.58 | 73.47 | 66.78 |
+| ss_hot | 73.30 | 74.97 | 68.24 |
+| ff_hot | 75.40 | 76.97 | 69.52 |
+
+The signed-off extraction reads at least the schematic's figure at every corner. Schematic: make schematic-run (signoff sim --schematic) on commit 9c22275. Project's extraction: signoff run signoff/lna.toml on commit 9c22275. signoff's extraction: make bracket (signoff sim, ac bench on signoff's own extraction) on commit 9c22275.
 
 <!-- make datasheet: end of capacitance -->
 
@@ -116,7 +175,9 @@ The 2 to 12 MHz band is shaded, and the dotted line is the 20 dB limit of the hi
 
 <!-- make datasheet: gain -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Gain against frequency](datasheet_gain.png)
+
+Gain from the pad to the differential output in both settings at tt and ff_hot (extracted core, signoff run signoff/lna.toml on commit 9c22275). At tt the gain in the band is 21.89 dB at least and the step at 7 MHz is 21.61 dB.
 
 <!-- make datasheet: end of gain -->
 
@@ -126,7 +187,9 @@ The noise figure is taken against the element's 32 kOhm as a 290 K source, with 
 
 <!-- make datasheet: noise -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Noise figure against frequency](datasheet_noise_figure.png)
+
+Noise figure at tt and ss_hot (extracted core, signoff run signoff/lna.toml on commit 9c22275).
 
 <!-- make datasheet: end of noise -->
 
@@ -136,7 +199,9 @@ The noise_parts testbench gives the noise power density of each part at 7 MHz, r
 
 <!-- make datasheet: parts -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Noise contributions at 7 MHz](datasheet_noise_parts.png)
+
+At tt (schematic with the drawn wiring, make schematic-run (signoff sim --schematic) on commit 9c22275) the total is 1013 nV²/Hz, of which the element gives 366 nV²/Hz.
 
 <!-- make datasheet: end of parts -->
 
@@ -144,7 +209,9 @@ Not written yet: make datasheet writes this part from the sign-off run.
 
 <!-- make datasheet: wake -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Wake waveform](datasheet_wake.png)
+
+The whole channel from sleep at tt, gain_lo low (extracted core, signoff run signoff/lna.toml on commit 9c22275). en rises at 0.2 us and rst falls 2.546 us later, at the dotted line. Over every corner and both settings the wake takes 2.545 to 2.546 us.
 
 <!-- make datasheet: end of wake -->
 
@@ -152,7 +219,9 @@ Not written yet: make datasheet writes this part from the sign-off run.
 
 <!-- make datasheet: thd -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![THD against level from the model](model_thd.png)
+
+THD of a 7 MHz tone against its peak at the pad, from the fitted Verilog-A model at tt, make model-thd on commit 3ae01cf, fitted by signoff sim signoff/lna.toml model --corner tt. The model's second- and third-order terms are fitted at 20 mV on the pad in the highest setting. The squares are the whole path on transistors at 20 mV, from the same netlist and corner. The transistors clip from about 40 mV at the pad in the highest setting, which the model does not show, so its figures above about 30 mV there are not the channel's. The table is in [model_thd.md](model_thd.md).
 
 <!-- make datasheet: end of thd -->
 
@@ -160,7 +229,9 @@ Not written yet: make datasheet writes this part from the sign-off run.
 
 <!-- make datasheet: echo -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Receive window with echoes from the model](model_echo.png)
+
+A 120 us receive window at the highest gain, from the fitted Verilog-A model at tt, make model-echo on commit 07f62e1, fitted by signoff sim signoff/lna.toml model --corner tt. The element sends a 7 MHz burst with 100% fractional bandwidth every 10 us, each 6 dB below the last, from 20 mV at the pad. The noise is a white source at the element (seed 7) of 32.2 nV/rtHz, the model's .noise density at 7 MHz referred to the element source with the element at 290 K, since ngspice devices are silent in a transient. The output noise between the echoes is 1.71 mV rms. The first echo below the output noise is the one at 85 us (0.079 mV at the pad). The table is in [model_echo.md](model_echo.md).
 
 <!-- make datasheet: end of echo -->
 
@@ -170,7 +241,13 @@ The attenuators and the bias are delivered as schematic netlists. The drawn core
 
 <!-- make datasheet: layout -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+![Layout of the core](core.png)
+
+The drawn core, 75.2 x 80.47 um (6051 um²): transconductor, reset switches and loads.
+
+![Routed sequencer](sequencer.png)
+
+The sequencer routed by the OpenROAD flow, 49.92 x 52.92 um (2642 um²) with its own supply grid.
 
 <!-- make datasheet: end of layout -->
 
@@ -190,7 +267,7 @@ clk must run at 50 MHz from the rise of en until ready rises. The wake takes 2 s
 
 <!-- make datasheet: clock -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+In the sign-off run (signoff run signoff/lna.toml on commit 9c22275) the wake took 2.55 us at most, and the clock pin drew 0.153 uW of the 45.2 uW active power at tt.
 
 <!-- make datasheet: end of clock -->
 
@@ -204,6 +281,6 @@ The sleep figures count vdd, the bias pin and the charge drawn at the clock pin,
 
 <!-- make datasheet: sleep -->
 
-Not written yet: make datasheet writes this part from the sign-off run.
+In sleep with the clock running the channel drew 105 nA at ss_hot (clock pin 95.1 nA, bias pin 0.0367 nA) and 563 nA at ff_hot (clock pin 139 nA, bias pin 2.51 nA) (extracted core, signoff run signoff/lna.toml on commit 9c22275).
 
 <!-- make datasheet: end of sleep -->

@@ -16,7 +16,7 @@ The ibias, clk, rst_n, en and ready pins of `lna` are left out because the model
 
 ## Parameters
 
-The defaults are the fit at tt (`signoff sim signoff/lna.toml model --corner tt` on commit bb8e041, extracted core). The model bench refits them at every corner and writes a `.model` card (`lna_fit.model` in its run folder).
+The defaults are the fit at tt (`signoff sim signoff/lna.toml model --corner tt` on commit bb8e041, on signoff's extraction of the core, which the project's replaced afterwards; the bench refits them, so the defaults set no figure). The model bench refits them at every corner and writes a `.model` card (`lna_fit.model` in its run folder).
 
 | Parameter | Meaning | Block run | tt |
 |---|---|---|---|
@@ -62,27 +62,27 @@ The model bench (`bench.py`, the bench `model` in `signoff/lna.toml`) refits and
 
 THD sees the sign of a3 only through the compression of the fundamental, about 0.3 dB at 20 mV, so a model with a3 of the wrong sign still meets the THD row. The third harmonic's phase moves by 180 degrees instead, which the last row holds. `model_gain_high` holds the model's own gain at tt to the specification's gain limit, so that the narrow degeneration fault moves a figure of the model.
 
-The figures below are from `signoff sim signoff/lna.toml model --corner CORNER -j 1` on commit bb8e041, with the core extracted. Model figures are the fitted model's, path figures the whole path on transistors with the extracted core, and each error is the model against the path.
+The figures below are from the model bench in `signoff run signoff/lna.toml` on commit 9c22275, with the project's extraction of the core. Model figures are the fitted model's, path figures the whole path on transistors, and each error is model less path.
 
 | Corner | Gain error, high / gain_lo (dB) | NF, model / path (dB) | Pad capacitance, model / path (fF) | THD, model / path (dBc) | HD3 phase error (deg) |
 |---|---|---|---|---|---|
-| tt | −0.04 / −0.06 | 4.44 / 4.40 | 64.6 / 65.7 | −47.0 / −46.8 | 7.9 |
-| ss_cold | −0.04 / −0.03 | 4.12 / 4.07 | 63.8 / 64.7 | −46.2 / −45.8 | 11.8 |
-| ss_hot | −0.06 / −0.08 | 5.08 / 5.04 | 64.8 / 66.2 | −46.4 / −46.4 | 0.9 |
-| ff_hot | −0.03 / −0.14 | 4.98 / 4.95 | 65.9 / 67.5 | −46.6 / −47.0 | 3.6 |
+| tt | −0.04 / −0.07 | 4.52 / 4.46 | 73.5 / 74.8 | −47.1 / −46.6 | 7.3 |
+| ss_cold | −0.05 / −0.06 | 4.18 / 4.12 | 72.4 / 73.5 | −46.2 / −45.5 | 11.3 |
+| ss_hot | −0.06 / −0.09 | 5.16 / 5.10 | 73.3 / 75.0 | −46.5 / −46.2 | 1.3 |
+| ff_hot | −0.04 / −0.15 | 5.07 / 5.03 | 75.2 / 77.0 | −46.8 / −47.1 | 4.0 |
 
 | Corner | Model gain (dB) | f1 (MHz) | en (nV/rtHz) | a2 | tau2 (ns) | a3 (1/V²) |
 |---|---|---|---|---|---|---|
-| tt | 22.92 | 22.2 | 19.6 | −0.033 | −4.01 | −66.8 |
-| ss_cold | 23.25 | 24.6 | 18.7 | −0.065 | −4.53 | −67.5 |
-| ss_hot | 22.46 | 19.0 | 22.1 | −0.087 | −4.69 | −71.7 |
-| ff_hot | 22.18 | 18.8 | 21.1 | 0.053 | −4.49 | −75.3 |
+| tt | 22.77 | 22.0 | 19.4 | −0.040 | −4.16 | −67.3 |
+| ss_cold | 23.12 | 24.5 | 18.6 | −0.073 | −4.71 | −68.1 |
+| ss_hot | 22.32 | 18.9 | 21.9 | −0.095 | −4.87 | −72.4 |
+| ff_hot | 22.00 | 18.7 | 20.8 | 0.046 | −4.61 | −75.8 |
 
-The path's noise figure and pad capacitance agree to the last digit with the noise and ac benches' figures in the datasheet's extracted columns (`signoff run` on commit 364d80a): 4.395, 4.065 and 5.035 dB at tt, ss_cold and ss_hot, and 64.72, 65.73 and 67.49 fF. Its THD reads 0.17 dB below the thd bench's at tt (−46.76 against −46.60 dBc, `signoff sim signoff/lna.toml thd --corner tt` on commit a38d962) and 0.24 dB below the datasheet's at ss_cold. The two differ in how the tone starts. The thd bench plays it after a second wake with its gates floating, the path from the levels that the holds keep.
+The path's noise figure and pad capacitance are those of the noise and ac benches in the same run to the printed digits (4.462 dB and 74.80 fF at tt), since the path deck takes them as those benches do.
 
-Two mutations of `lna.va` were run once at tt, each on a copy of commit bb8e041. With en² doubled in the white noise, `model_noise_figure` read 2.08 dB (model 6.48 dB). With a3's sign flipped in the equation, `model_hd3_phase` read 172.1 degrees, while `model_thd` still met at 0.51 dB.
+Two mutations of `lna.va` were run once at tt, each on a copy of commit bb8e041. With en² doubled in the white noise, `model_noise_figure` read 2.08 dB (model 6.48 dB). With a3's sign flipped in the equation, `model_hd3_phase` read 172.1 degrees, while `model_thd` read 0.51 dB and was met.
 
-The bench took 65.5 s at tt on one thread with the machine at a load average of about 7, against 31.0 s for the bench of commit a38d962 run beside it (24 s on the idle machine). About 19 s are block runs and 44 s the whole path, most of it the tone. The other corners took 55 to 61 s.
+At tt the bench took 17.5 s in that run, 4.3 s of block runs, 1.0 s of the model and 12.2 s of the whole path, most of it the tone.
 
 ## Validity
 
@@ -91,7 +91,7 @@ The model is small-signal with second- and third-order terms, for the receive wi
 - Its gain, capacitances and poles hold from about 100 kHz to 100 MHz. The input network is fitted from 2 to 12 MHz.
 - The distortion is fitted at 20 mV at the pad in the highest setting. In a DC sweep of the core at tt the transistors clip once the gate difference passes about 35 mV, which is about 40 mV at the pad in the highest setting, and the cubic itself turns over at 1/sqrt(3|a3|), about 70 mV. The model must not be read above about 30 mV at the pad in the highest setting.
 - The fundamental compresses by 0.14 dB at 20 mV in the model and by 0.06 dB in the transistors at tt, since the transistors are not a pure cubic.
-- In the gain_lo setting the third harmonics agree (−92.6 dBc model, −92.9 dBc transistors at 20 mV at tt), but the model's second harmonic is 8 dB high (−73.3 against −81.7 dBc), because the second-order term is fitted in the highest setting and the transistors' second harmonic falls faster with the gate signal (`model/records.py thd`, the recipe of `make model-thd` written under `build/`, on commit bb8e041).
+- In the gain_lo setting the third harmonics agree (−92.6 dBc model, −92.9 dBc transistors at 20 mV at tt), but the model's second harmonic is 8 dB high (−73.3 against −81.7 dBc), and its THD at 20 mV read −72.9 against −80.7 dBc in `make model-thd` on commit 3ae01cf, because the second-order term is fitted in the highest setting and the transistors' second harmonic falls faster with the gate signal (`model/records.py thd`, the recipe of `make model-thd` written under `build/`, on commit bb8e041).
 - The pad itself carries −53 dBc of second harmonic in the whole path at tt, from the input's nonlinear current in the element's impedance. The model's input network is linear and the terminated run drives the pad from a source, so the model leaves this part out. At tt the path's second harmonic is 0.4 dB above the model's.
 - The noise holds at the highest gain. The shunt switch is noiseless, so the model's noise in the lower setting is too low.
 - The shunt switch is linear. Its resistance moves with the signal in the transistors.
