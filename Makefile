@@ -5,6 +5,9 @@ export PDK_ROOT
 
 PYTHON = build/venv/bin/python
 
+# The commit that a run's label names, taken by the shell when the recipe runs
+DESCRIBE = $$(git describe --always --dirty)
+
 .PHONY: all venv test measure-tests signoff typical crossings model model-fit model-thd model-echo schematic-run bracket reset-noise datasheet clean
 
 all: build/sequencer.spice layout venv
@@ -32,7 +35,7 @@ SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 signoff: all
 	signoff run signoff/core.toml
-	label="signoff run signoff/lna.toml on commit $$(git describe --always --dirty)"; status=0; \
+	label="signoff run signoff/lna.toml on commit $(DESCRIBE)"; status=0; \
 	  signoff run signoff/lna.toml -j $(SIGNOFF_JOBS) || status=$$?; \
 	  echo "$$label" > build/signoff/lna/made_by.txt; exit $$status
 
@@ -47,11 +50,11 @@ crossings: all
 	status=0; signoff sim bench/crossings.toml ac noise thd headroom reset loop -j $(JOBS) \
 	  --out build/signoff/crossings || status=$$?; \
 	$(PYTHON) doc/crossings.py build/signoff/crossings/spec doc/crossings.rst \
-	  "make crossings (signoff sim bench/crossings.toml) on commit $$(git describe --always --dirty)" && exit $$status
+	  "make crossings (signoff sim bench/crossings.toml) on commit $(DESCRIBE)" && exit $$status
 
 # Verilog-A model, and its records at tt from the fit that the model bench makes there
 MODEL_RUN = build/signoff/model-tt/spec/model/tt
-RECORD_SOURCE = make $@ on commit $$(git describe --always --dirty), fitted by signoff sim signoff/lna.toml model --corner tt
+RECORD_SOURCE = make $@ on commit $(DESCRIBE), fitted by signoff sim signoff/lna.toml model --corner tt
 
 model: build/model/lna.osdi
 
@@ -85,20 +88,20 @@ RESET_NOISE ?= build/signoff/reset-noise
 # JOBS simulations at a time
 JOBS ?= 2
 schematic-run: all
-	label="make schematic-run (signoff sim --schematic) on commit $$(git describe --always --dirty)"; \
+	label="make schematic-run (signoff sim --schematic) on commit $(DESCRIBE)"; \
 	  signoff sim signoff/lna.toml ac noise noise_parts thd reset drift headroom loop sleep \
 	  --corner tt,ss_cold,ss_hot,ff_hot --schematic -j $(JOBS) --out $(SCHEMATIC) && \
 	  echo "$$label" > $(SCHEMATIC)/made_by.txt
 
 # The ac bench on signoff's own extraction of the core, for the bracket of the pad capacitance
 bracket: all
-	label="make bracket (signoff sim, ac bench on signoff's own extraction) on commit $$(git describe --always --dirty)"; \
+	label="make bracket (signoff sim, ac bench on signoff's own extraction) on commit $(DESCRIBE)"; \
 	  signoff sim signoff/lna.toml ac --corner tt,ss_cold,ss_hot,ff_hot -D core_extracted= -j $(JOBS) \
 	  --out build/signoff/bracket && echo "$$label" > build/signoff/bracket/made_by.txt
 
 # The reset's frozen noise, which has no row and so no run in signoff run
 reset-noise: all
-	label="make reset-noise (signoff sim, reset_noise bench, extracted core) on commit $$(git describe --always --dirty)"; \
+	label="make reset-noise (signoff sim, reset_noise bench, extracted core) on commit $(DESCRIBE)"; \
 	  signoff sim signoff/lna.toml reset_noise --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
 	  --out $(RESET_NOISE) && echo "$$label" > $(RESET_NOISE)/made_by.txt
 

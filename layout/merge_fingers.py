@@ -85,7 +85,7 @@ def merge(body):
         for key in ("w", "l") + AREA_KEYS:
             if key not in params:
                 raise NetlistError(f"no {key} in: {line}")
-        if params.get("ng", "1") not in ("1",):
+        if params.get("ng", "1") != "1":
             raise NetlistError(f"a finger with ng={params['ng']}: {line}")
         if len({drain, gate, source, bulk}) == 1:
             continue
