@@ -134,6 +134,23 @@ def rename(line, names):
     return " ".join(names.get(word, word) for word in words)
 
 
+def capacitors_in_order(lines):
+    """The capacitors, each with its nets in name order, sorted and numbered afresh.
+
+    Magic writes the coupling capacitors in an order, and with their nets in an order, that
+    change from one extraction to the next. ngspice's time steps depend on the element order,
+    so a netlist that changes between builds of the same layout gives runs that differ.
+    """
+    found = []
+    for line in lines:
+        words = line.split()
+        if len(words) != 4:
+            raise NetlistError(f"a capacitor with other than two nets and a value: {line}")
+        first, second = sorted(words[1:3])
+        found.append((first, second, words[3]))
+    return [f"C{index} {first} {second} {text}" for index, (first, second, text) in enumerate(sorted(found))]
+
+
 def write(magic_path, schematic_path, output_path):
     magic_lines = logical_lines(Path(magic_path).read_text())
     schematic_lines = logical_lines(Path(schematic_path).read_text())
@@ -165,7 +182,10 @@ def write(magic_path, schematic_path, output_path):
             f"XM{index} {' '.join(terminals)} {device['model']} w={device['finger'] * device['ng']:.6g} "
             f"l={device['l']} ng={device['ng']} ad={device['ad']:.6g} as={device['as']:.6g} "
             f"pd={device['pd']:.6g} ps={device['ps']:.6g}")
-    out += [rename(line, names) for line in others]
+    renamed = [rename(line, names) for line in others]
+    capacitors = [line for line in renamed if line.upper().startswith("C")]
+    out += [line for line in renamed if not line.upper().startswith("C")]
+    out += capacitors_in_order(capacitors)
     out.append(".ends")
     Path(output_path).write_text("\n".join(out) + "\n")
     return len(devices)

@@ -61,7 +61,7 @@ def test_follower_nets_renamed_everywhere(tmp_path):
     _, lines = merged(tmp_path)
     assert "X7 ta tb vss rppd l=38.5u w=2u" in lines
     assert "C0 ga xa 1.5f" in lines
-    assert "C1 xb vss 2.25f" in lines
+    assert "C1 vss xb 2.25f" in lines
     assert not [line for line in lines if "a_1#" in line or "a_2#" in line]
 
 
@@ -82,3 +82,18 @@ def test_command_exits_non_zero_on_bad_input(tmp_path):
     code = merge_fingers.main(["merge_fingers.py", str(CASES / "merge_magic_garbled.spice"), str(SCHEMATIC),
                                str(tmp_path / "core.spice")])
     assert code == 1
+
+
+def test_capacitor_order_and_net_order_do_not_change_the_netlist(tmp_path):
+    first = tmp_path / "first.spice"
+    second = tmp_path / "second.spice"
+    merge_fingers.write(CASES / "merge_magic.spice", SCHEMATIC, first)
+    merge_fingers.write(CASES / "merge_magic_reordered.spice", SCHEMATIC, second)
+    assert first.read_text() == second.read_text()
+
+
+def test_capacitor_with_three_nets_fails(tmp_path):
+    case = tmp_path / "magic.spice"
+    case.write_text((CASES / "merge_magic.spice").read_text().replace("C0 ga a_1# 1.5f", "C0 ga a_1# vss 1.5f"))
+    with pytest.raises(merge_fingers.NetlistError, match="capacitor"):
+        merge_fingers.write(case, SCHEMATIC, tmp_path / "core.spice")
