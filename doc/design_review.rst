@@ -156,7 +156,7 @@ Revision 2 spends the power on M1 and I1 and moves the noise figure's reference 
 Revision 3
 ----------
 
-The release of revision 2, which met every row on the extracted core, was read again part by part (circuits and benches, layout, model and flow, documents), with single runs outside the project, which found DR-16 to DR-20 and the lesser points R4-1 to R4-6. Figures in this table are from ``signoff run signoff/lna.toml`` on commit 9c22275, on the project's own extraction of the core wherever a bench instantiates it, unless a row names another run.
+The release of revision 2, which met every row on the extracted core, was read again part by part (circuits and benches, layout, model and flow, documents), with single runs outside the project, which found DR-16 to DR-20 and the lesser points R4-1 to R4-6. Figures in this table are from ``signoff run signoff/lna.toml`` on commit abf3241, on the project's own extraction of the core wherever a bench instantiates it, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ The release of revision 2, which met every row on the extracted core, was read a
      - The reset freezes the gates' noise at release, which the mismatch samples do not hold, because ngspice devices are silent in a transient.
      - minor
      - The reset_noise bench estimates it with .noise, printed at each corner beside the offset in the datasheet, with no row.
-     - reset_noise bench: 2.85 mV rms at the output and 176.8 uV rms at the gates (ff_hot, ``make reset-noise`` on commit 9c22275), an estimate from .noise.
+     - reset_noise bench: 2.85 mV rms at the output and 176.8 uV rms at the gates (ff_hot, ``make reset-noise`` on commit abf3241), an estimate from .noise.
    * - R4-4
      - The loop bench checked the reset loop with the shunt closed only, while a high-gain wake spends its last 16 clocks of reset with the shunt open.
      - minor
@@ -226,7 +226,7 @@ The release of revision 2, which met every row on the extracted core, was read a
      - ``.ci/run`` took 3491 s on a clean clone of commit 7f122e4 on the machine of the last landing, against the 30 minutes that CI aims at, set by the twelve whole-channel runs, which started only after the reset and drift samples and ran eight and then four at a time.
      - major
      - The project's extraction with merged fingers, a wake hold of 1 us after release in place of 5 us (same verdicts and figures at all eight wake runs), and twice as many sign-off jobs as cores, so that all twelve whole-channel runs start together. The KLU solver and a shorter reset count were timed and not taken (Design failures, Revision 3: CI time).
-     - ``.ci/run`` on a clean clone of commit 9c22275: 1062 s.
+     - ``.ci/run`` on a clean clone of commit abf3241: 898 s.
    * - R4-8
      - Comments claimed what the devices do not do: the shunt switch had "about 100 Ohm at ss_cold" (its gds gives 465 Ohm there), and Ca's bottom plate had 0.01 fF/um² where the kit's Metal5 rates give 6.8 fF over the plate.
      - minor

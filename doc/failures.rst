@@ -187,10 +187,10 @@ merged, pre_layout 1         72.78       21.91              21.61
 schematic                    71.01       22.35              21.63
 ===========================  ==========  =================  ========
 
-Every row then ran on the new netlist. The table gives each row's worst figure in ``signoff run signoff/lna.toml`` on commit 364d80a (signoff's extraction) and on commit 9c22275 (the project's), which also holds the benches' held gates and full gain band and Ca's bottom plate at 7 fF in place of 5 fF (below). No row was lost.
+Every row then ran on the new netlist. The table gives each row's worst figure in ``signoff run signoff/lna.toml`` on commit 364d80a (signoff's extraction) and on commit abf3241 (the project's), which also holds the benches' held gates and full gain band and Ca's bottom plate at 7 fF in place of 5 fF (below). No row was lost.
 
 =================================  ===============  ===============  ======
-Row                                364d80a          9c22275          Limit
+Row                                364d80a          abf3241          Limit
 =================================  ===============  ===============  ======
 gain (dB)                          21.20 ff_hot     21.01 ff_hot     ≥ 20
 gain_step (dB)                     21.52 ff_hot     21.37 ff_hot     ≥ 20
@@ -241,7 +241,12 @@ Revision 3: CI time
 - KLU. At tt the function run took 614 s with KLU against 660 s without it, and the wake run with its 5 us hold 926 s against 1055 s (the four runs side by side, merged core). The gain is 7 to 12%, and KLU had stopped a whole-channel run before (Time step too small at a clock edge), so it stays out until the twelve runs complete with it twice in a row, which would cost two full sets of whole-channel runs.
 - Reset count. The outputs settle at gain_lo 0 about 20 ns after the shunt opens, and at gain_lo 1 they settle 0.42 us before release at ss_hot, only 0.10 us (five clocks) before the shunt would open. A shorter RESET state would save at most five clocks, 4% of a wake run, with no margin left, so NR stays at 100.
 
-``.ci/run`` on a clean clone of commit 9c22275 then took 1062 s on 8 cores, with every run complete.
+``.ci/run`` on a clean clone of commit 9c22275 took 1062 s on 8 cores with every run complete. A second clean clone, of commit dc367af, whose circuits and decks were the same, lost the ff_hot function run to a time step too small at node bias_ref at 2.505 us (below), and a clean clone of commit abf3241 then took 898 s with every run complete.
+
+Revision 3: extraction order
+----------------------------
+
+Two builds of the same core gave netlists with the same devices and capacitors, but Magic wrote the coupling capacitors in another order, and each with its two nets in another order. ngspice's time steps depend on the order of the elements, and the whole-channel runs sit close to the edge that the notes above describe, so the ff_hot function run of one clean clone (commit dc367af) stopped with a time step too small at bias_ref, 2.505 us into the wake, while the same run of an earlier clone (commit 9c22275) had completed. ``layout/merge_fingers.py`` now writes each capacitor with its nets in name order, sorts the capacitors and numbers them afresh, so every build of a layout gives the same netlist, byte for byte. All twelve whole-channel runs completed on it in ``.ci/run`` on a clean clone of commit abf3241. The fragility at clock edges is not cured by this, only made repeatable, so a change of layout or netlist can meet it again.
 
 Sequencer die size
 ------------------

@@ -65,8 +65,8 @@ Each figure in the table comes from one of two runs of the testbenches in ngspic
 
 <!-- make datasheet: runs -->
 
-- Sign-off run: signoff run signoff/lna.toml on commit 9c22275.
-- Schematic run: make schematic-run (signoff sim --schematic) on commit 9c22275.
+- Sign-off run: signoff run signoff/lna.toml on commit abf3241.
+- Schematic run: make schematic-run (signoff sim --schematic) on commit abf3241.
 
 <!-- make datasheet: end of runs -->
 
@@ -87,11 +87,11 @@ Min and max run over the row's corners, and the worst corner is named beside the
 | **Large signal, time and power** | | | | | | | | | | |
 | THD, 20 mV peak at 7 MHz | ≤ -40 | dBc | -47.35 | -46.85 | -45.81 (ss_cold) | -47.07 | -46.56 | -45.48 (ss_cold) | extracted core | met |
 | Output offset after reset, 30 samples a corner | ≤ 25 | mV | 0.09270 | 4.708 | 14.58 (ss_cold) | 0.01077 | 5.006 | 12.58 (tt) | extracted core | met |
-| Output drift over 120 us, 10 samples a corner | ≤ 100 | mV | 0.01230 | 0.09292 | 0.5161 (ff_hot) | 0.0002958 | 0.04983 | 0.5209 (ff_hot) | extracted core | met |
+| Output drift over 120 us, 10 samples a corner | ≤ 100 | mV | 0.01230 | 0.09292 | 0.5161 (ff_hot) | 0.0003025 | 0.05088 | 0.5208 (ff_hot) | extracted core | met |
 | Wake, en to reset release, both gain settings | ≤ 3 | us | not run | not run | not run | 2.545 | 2.546 | 2.546 (ss_cold) | extracted core | met |
 | Whole channel, 7 MHz gain after ready | ≥ 20 | dB | not run | not run | not run | 22.03 (ff_hot) | 22.81 | 23.17 | extracted core | met |
 | Active power with the clock pin, tt | ≤ 48 | uW | not run | not run | not run | – | 45.21 | – | extracted core | met |
-| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | 105.1 | – | 565.3 (ff_hot) | 105.1 | – | 563.3 (ff_hot) | extracted core | missed, stretch |
+| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | 105.1 | – | 565.3 (ff_hot) | 105.1 | – | 564.7 (ff_hot) | extracted core | missed, stretch |
 | **Stability and margins** | | | | | | | | | | |
 | Phase margin, reset switches open | ≥ 45 | deg | 110.9 (ss_cold) | 113.6 | 118.3 | 110.9 (ss_cold) | 113.6 | 118.3 | schematic with the drawn wiring | met |
 | Phase margin, reset switches closed, worse shunt state | ≥ 45 | deg | 99.79 (ss_cold) | 104.8 | 105.7 | 99.79 (ss_cold) | 104.8 | 105.7 | schematic with the drawn wiring | met |
@@ -102,9 +102,9 @@ Min and max run over the row's corners, and the worst corner is named beside the
 | Shunt line movement with gain_lo pulsed, tt | ≤ 60 | mV | not run | not run | not run | – | 0.001041 | – | extracted core | met |
 | **Verilog-A model** | | | | | | | | | | |
 | Model against the transistors, 7 MHz gain, worse setting | ≤ 0.5 | dB | not run | not run | not run | 0.06179 | 0.07149 | 0.1475 (ff_hot) | model against the extracted core | met |
-| Model against the transistors, noise figure at 7 MHz | ≤ 0.3 | dB | not run | not run | not run | 0.03803 | 0.05530 | 0.05942 (ss_cold) | model against the extracted core | met |
+| Model against the transistors, noise figure at 7 MHz | ≤ 0.3 | dB | not run | not run | not run | 0.03803 | 0.05529 | 0.05942 (ss_cold) | model against the extracted core | met |
 | Model against the transistors, pad capacitance at 7 MHz | ≤ 5 | fF | not run | not run | not run | 1.078 | 1.343 | 1.815 (ff_hot) | model against the extracted core | met |
-| Model against the transistors, THD of 20 mV at 7 MHz | ≤ 1 | dB | not run | not run | not run | 0.2834 | 0.5042 | 0.6866 (ss_cold) | model against the extracted core | met |
+| Model against the transistors, THD of 20 mV at 7 MHz | ≤ 1 | dB | not run | not run | not run | 0.2833 | 0.5043 | 0.6866 (ss_cold) | model against the extracted core | met |
 | Model against the transistors, third harmonic's phase | ≤ 45 | deg | not run | not run | not run | 1.261 | 7.329 | 11.31 (ss_cold) | model against the extracted core | met |
 | Model 7 MHz gain, high setting, tt | ≥ 20 | dB | not run | not run | not run | – | 22.77 | – | model against the extracted core | met |
 
@@ -118,7 +118,7 @@ The sequencer's rows have no process corner. Its benches run in Icarus, on the R
 
 <!-- make datasheet: logic -->
 
-From signoff run signoff/lna.toml on commit 9c22275.
+From signoff run signoff/lna.toml on commit abf3241.
 
 | Parameter | Limit | Unit | Figure | Status |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ The reset also freezes on the gates the noise that they carry when the switches 
 
 <!-- make datasheet: offset -->
 
-From signoff run signoff/lna.toml on commit 9c22275 (offset samples, extracted core) and make reset-noise (signoff sim, reset_noise bench, extracted core) on commit 9c22275 (reset noise).
+From signoff run signoff/lna.toml on commit abf3241 (offset samples, extracted core) and make reset-noise (signoff sim, reset_noise bench, extracted core) on commit abf3241 (reset noise).
 
 | Corner | Mean (mV) | Standard deviation (mV) | Worst sample (mV) | Reset noise, gates (uV rms) | Reset noise, output (mV rms) | Standard deviations to the limit | With the reset noise |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ Magic's capacitance extraction does not see the capacitance between a gate and i
 | ss_hot | 73.30 | 74.97 | 68.24 |
 | ff_hot | 75.40 | 76.97 | 69.52 |
 
-The signed-off extraction reads at least the schematic's figure at every corner. Schematic: make schematic-run (signoff sim --schematic) on commit 9c22275. Project's extraction: signoff run signoff/lna.toml on commit 9c22275. signoff's extraction: make bracket (signoff sim, ac bench on signoff's own extraction) on commit 9c22275.
+The signed-off extraction reads at least the schematic's figure at every corner. Schematic: make schematic-run (signoff sim --schematic) on commit abf3241. Project's extraction: signoff run signoff/lna.toml on commit abf3241. signoff's extraction: make bracket (signoff sim, ac bench on signoff's own extraction) on commit abf3241.
 
 <!-- make datasheet: end of capacitance -->
 
@@ -177,7 +177,7 @@ The 2 to 12 MHz band is shaded, and the dotted line is the 20 dB limit of the hi
 
 ![Gain against frequency](datasheet_gain.png)
 
-Gain from the pad to the differential output in both settings at tt and ff_hot (extracted core, signoff run signoff/lna.toml on commit 9c22275). At tt the gain in the band is 21.89 dB at least and the step at 7 MHz is 21.61 dB.
+Gain from the pad to the differential output in both settings at tt and ff_hot (extracted core, signoff run signoff/lna.toml on commit abf3241). At tt the gain in the band is 21.89 dB at least and the step at 7 MHz is 21.61 dB.
 
 <!-- make datasheet: end of gain -->
 
@@ -189,7 +189,7 @@ The noise figure is taken against the element's 32 kOhm as a 290 K source, with 
 
 ![Noise figure against frequency](datasheet_noise_figure.png)
 
-Noise figure at tt and ss_hot (extracted core, signoff run signoff/lna.toml on commit 9c22275).
+Noise figure at tt and ss_hot (extracted core, signoff run signoff/lna.toml on commit abf3241).
 
 <!-- make datasheet: end of noise -->
 
@@ -201,7 +201,7 @@ The noise_parts testbench gives the noise power density of each part at 7 MHz, r
 
 ![Noise contributions at 7 MHz](datasheet_noise_parts.png)
 
-At tt (schematic with the drawn wiring, make schematic-run (signoff sim --schematic) on commit 9c22275) the total is 1013 nV²/Hz, of which the element gives 366 nV²/Hz.
+At tt (schematic with the drawn wiring, make schematic-run (signoff sim --schematic) on commit abf3241) the total is 1013 nV²/Hz, of which the element gives 366 nV²/Hz.
 
 <!-- make datasheet: end of parts -->
 
@@ -211,7 +211,7 @@ At tt (schematic with the drawn wiring, make schematic-run (signoff sim --schema
 
 ![Wake waveform](datasheet_wake.png)
 
-The whole channel from sleep at tt, gain_lo low (extracted core, signoff run signoff/lna.toml on commit 9c22275). en rises at 0.2 us and rst falls 2.546 us later, at the dotted line. Over every corner and both settings the wake takes 2.545 to 2.546 us.
+The whole channel from sleep at tt, gain_lo low (extracted core, signoff run signoff/lna.toml on commit abf3241). en rises at 0.2 us and rst falls 2.546 us later, at the dotted line. Over every corner and both settings the wake takes 2.545 to 2.546 us.
 
 <!-- make datasheet: end of wake -->
 
@@ -267,7 +267,7 @@ clk must run at 50 MHz from the rise of en until ready rises. The wake takes 2 s
 
 <!-- make datasheet: clock -->
 
-In the sign-off run (signoff run signoff/lna.toml on commit 9c22275) the wake took 2.55 us at most, and the clock pin drew 0.153 uW of the 45.2 uW active power at tt.
+In the sign-off run (signoff run signoff/lna.toml on commit abf3241) the wake took 2.55 us at most, and the clock pin drew 0.153 uW of the 45.2 uW active power at tt.
 
 <!-- make datasheet: end of clock -->
 
@@ -281,6 +281,6 @@ The sleep figures count vdd, the bias pin and the charge drawn at the clock pin,
 
 <!-- make datasheet: sleep -->
 
-In sleep with the clock running the channel drew 105 nA at ss_hot (clock pin 95.1 nA, bias pin 0.0367 nA) and 563 nA at ff_hot (clock pin 139 nA, bias pin 2.51 nA) (extracted core, signoff run signoff/lna.toml on commit 9c22275).
+In sleep with the clock running the channel drew 105 nA at ss_hot (clock pin 95 nA, bias pin 0.0367 nA) and 565 nA at ff_hot (clock pin 140 nA, bias pin 2.51 nA) (extracted core, signoff run signoff/lna.toml on commit abf3241).
 
 <!-- make datasheet: end of sleep -->

@@ -62,7 +62,7 @@ The model bench (`bench.py`, the bench `model` in `signoff/lna.toml`) refits and
 
 THD sees the sign of a3 only through the compression of the fundamental, about 0.3 dB at 20 mV, so a model with a3 of the wrong sign still meets the THD row. The third harmonic's phase moves by 180 degrees instead, which the last row holds. `model_gain_high` holds the model's own gain at tt to the specification's gain limit, so that the narrow degeneration fault moves a figure of the model.
 
-The figures below are from the model bench in `signoff run signoff/lna.toml` on commit 9c22275, with the project's extraction of the core. Model figures are the fitted model's, path figures the whole path on transistors, and each error is model less path.
+The figures below are from the model bench in `signoff run signoff/lna.toml` on commit abf3241, with the project's extraction of the core. Model figures are the fitted model's, path figures the whole path on transistors, and each error is model less path.
 
 | Corner | Gain error, high / gain_lo (dB) | NF, model / path (dB) | Pad capacitance, model / path (fF) | THD, model / path (dBc) | HD3 phase error (deg) |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The path's noise figure and pad capacitance are those of the noise and ac benche
 
 Two mutations of `lna.va` were run once at tt, each on a copy of commit bb8e041. With en² doubled in the white noise, `model_noise_figure` read 2.08 dB (model 6.48 dB). With a3's sign flipped in the equation, `model_hd3_phase` read 172.1 degrees, while `model_thd` read 0.51 dB and was met.
 
-At tt the bench took 17.5 s in that run, 4.3 s of block runs, 1.0 s of the model and 12.2 s of the whole path, most of it the tone.
+At tt the bench took 14.5 s in that run, 3.4 s of block runs, 0.7 s of the model and 10.4 s of the whole path, most of it the tone.
 
 ## Validity
 
