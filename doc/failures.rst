@@ -241,7 +241,7 @@ Revision 3: CI time
 - KLU. At tt the function run took 614 s with KLU against 660 s without it, and the wake run with its 5 us hold 926 s against 1055 s (the four runs side by side, merged core). The gain is 7 to 12%, and KLU had stopped a whole-channel run before (Time step too small at a clock edge), so it stays out until the twelve runs complete with it twice in a row, which would cost two full sets of whole-channel runs.
 - Reset count. The outputs settle at gain_lo 0 about 20 ns after the shunt opens, and at gain_lo 1 they settle 0.42 us before release at ss_hot, only 0.10 us (five clocks) before the shunt would open. A shorter RESET state would save at most five clocks, 4% of a wake run, with no margin left, so NR stays at 100.
 
-``.ci/run`` on a clean clone of commit 9c22275 took 1062 s on 8 cores with every run complete. A second clean clone, of commit dc367af, whose circuits and decks were the same, lost the ff_hot function run to a time step too small at node bias_ref at 2.505 us (below), and a clean clone of commit abf3241 then took 898 s with every run complete.
+``.ci/run`` on a clean clone of commit 9c22275 took 1062 s on 8 cores with every run complete. A second clean clone, of commit dc367af, whose circuits and decks were the same, lost the ff_hot function run to a time step too small at node bias_ref at 2.505 us (below), and a clean clone of commit abf3241 then took 898 s with every run complete, and one of commit fc6fea5, which changed only documents, 1122 s.
 
 Revision 3: extraction order
 ----------------------------

@@ -163,7 +163,7 @@ The tests, as CI runs them:
 
     make test
 
-This builds the sequencer netlist, the core's layout and the Python venv, runs the measurement tests with pytest, and then `signoff run` on `signoff/core.toml` and `signoff/lna.toml`, which print every check and row as they judge it. It takes 15 to 18 minutes on 8 cores, most of it the twelve whole-channel runs, which `signoff run` starts together because the Makefile gives it twice as many jobs as cores. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
+This builds the sequencer netlist, the core's layout and the Python venv, runs the measurement tests with pytest, and then `signoff run` on `signoff/core.toml` and `signoff/lna.toml`, which print every check and row as they judge it. It takes 15 to 19 minutes on 8 cores, most of it the twelve whole-channel runs, which `signoff run` starts together because the Makefile gives it twice as many jobs as cores. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`.
 
 Both need ngspice, OpenVAF, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Python 3 (the build makes a venv under `build/` with the pinned packages of `requirements.txt`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the project's sign-off tool, which judges every row of the specification against the benches, and the drawn core's DRC, LVS and extraction. `.ci/run` installs what these need and calls `make test`.
 
