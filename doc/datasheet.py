@@ -523,19 +523,22 @@ class Spread:
     mean: float
     deviation: float
     worst: float
-    distance: float
 
 
-def offset_spread(samples, limit):
-    """Mean and standard deviation of signed samples, the worst magnitude, and the standard deviations
-    between the mean and the nearer of the two limits at plus and minus limit."""
+def offset_spread(samples):
+    """Mean and standard deviation of signed samples, and the worst magnitude.
+
+    The table gives no distance in standard deviations to the limit: 30 samples give the standard
+    deviation to about 13%, and near four standard deviations one standard error moves the tail's
+    share about tenfold.
+    """
     if len(samples) < 2:
         raise SheetError("a spread needs two samples or more")
     mean = statistics.mean(samples)
     deviation = statistics.stdev(samples)
     if deviation <= 0:
         raise SheetError("the samples do not spread")
-    return Spread(mean, deviation, max(abs(sample) for sample in samples), (limit - abs(mean)) / deviation)
+    return Spread(mean, deviation, max(abs(sample) for sample in samples))
 
 
 def signed_offsets(run, row, name="offset_v"):
@@ -553,17 +556,15 @@ def signed_offsets(run, row, name="offset_v"):
 def offset_table(row, signed, reset_noise):
     lines = [
         "| Corner | Mean (mV) | Standard deviation (mV) | Worst sample (mV) | Reset noise, gates (uV rms) "
-        "| Reset noise, output (mV rms) | Standard deviations to the limit | With the reset noise |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Reset noise, output (mV rms) |",
+        "|---|---|---|---|---|---|",
     ]
-    limit = row.maximum
     for corner, samples in signed_offsets(signed, row).items():
-        spread = offset_spread(samples, limit)
+        spread = offset_spread(samples)
         gate = printed(reset_noise.folder, "reset_noise", corner, "gate_uv_rms")
         output = printed(reset_noise.folder, "reset_noise", corner, "output_mv_rms")
-        combined = (limit - abs(spread.mean)) / math.hypot(spread.deviation, output)
         lines.append(f"| {corner} | {number(spread.mean)} | {number(spread.deviation)} | {number(spread.worst)} "
-                     f"| {number(gate)} | {number(output)} | {spread.distance:.2f} | {combined:.2f} |")
+                     f"| {number(gate)} | {number(output)} |")
     return lines
 
 

@@ -200,8 +200,8 @@ The release of revision 2, which met every row on the extracted core, was read a
    * - R4-2
      - An array of thousands of channels meets the offset's tail, which the worst of 30 samples a corner does not show.
      - minor
-     - The datasheet gives the signed mean and standard deviation at each corner and the standard deviations from the mean to the 25 mV limit.
-     - known-answer test in ``tests/test_datasheet.py``; standard deviation 5.88 mV at worst (ss_cold), 3.89 (3.60 with the reset noise added) standard deviations to the limit at the nearest corner.
+     - The datasheet gives the signed mean and standard deviation at each corner. Its standard deviations from the mean to the 25 mV limit were withdrawn (DR-26).
+     - known-answer test in ``tests/test_datasheet.py``; standard deviation 5.88 mV at worst (ss_cold).
    * - R4-3
      - The reset freezes the gates' noise at release, which the mismatch samples do not hold, because ngspice devices are silent in a transient.
      - minor
@@ -282,7 +282,7 @@ The plan of revision 3 and the drawn channel was read before it was built, which
      - The sequencer and the bias could not both sit on the axis in the notch, and rst and pd ran between ga and gb, where 0.1 fF of imbalance from rst to the two gates is about 1.9 mV at the output.
      - major
      - The bias sits on the axis above the core, rst runs on the axis and shunt splits on it into mirrored branches.
-     - extraction of the front end: rst couples 0.1873 fF to each gate and shunt 0.656 fF to each, equal to 0.0001 fF; bias_en couples 0.073 fF to ga only and switches only before the reset. A coupling the review had not named, ibias to shunt (11.1 fF up one gap), gave -13.4 mV of offset with nominal models until a vss shield went in (Design failures, Revision 4: offset from the bias input beside the shunt line). offset row 11.15 mV at worst (ss_cold), mean 3.43 to 4.17 mV; drift row 0.315 mV (ff_hot).
+     - extraction of the front end: rst couples 0.1873 fF to each gate and shunt 0.656 fF to each, equal to 0.0001 fF; bias_en couples 0.073 fF to ga only and switches only before the reset. A coupling the review had not named, ibias to shunt (11.1 fF up one gap), gave -13.4 mV of offset with nominal models until a vss shield went in (Design failures, Revision 4: offset from the bias input beside the shunt line). offset row 11.15 mV at worst (ss_cold), mean magnitude 3.43 to 4.17 mV; drift row 0.315 mV (ff_hot).
    * - R5-3
      - The routed sequencer's pins are not on the edge that faces the channel's digital pins (clk on the right edge, shunt on top off centre).
      - major
@@ -328,3 +328,8 @@ The plan of revision 3 and the drawn channel was read before it was built, which
      - minor
      - The attenuator is L-shaped, 67.0 x 168.9 um, with Ca and the switches in the arm.
      - the front end's size, 169.5 x 169.1 um.
+   * - DR-26
+     - Datasheet sleep, clock-pin and offset-tail figures predated the drawn front end.
+     - minor
+     - Shipped channel's sleep figures; clock share and limit-distance columns withdrawn.
+     - ``signoff sim`` on commit 799ee43: sleep 543.5 and 1202 nA; 300 tt offset samples, 6.39 mV standard deviation.

@@ -367,7 +367,7 @@ The table compares ``signoff run signoff/lna.toml`` on commit abf3241 (revision 
      - 543.5 nA (ss_hot), 1202 nA (ff_hot)
      - at most 100 nA, stretch
 
-The pad capacitance rose by about 12 fF and the gain and noise figure moved with it: each gate now carries 20.6 fF of drawn wiring (6.1 fF inside the core, 12.6 fF in the attenuator, 6.1 fF of it to the four segments' plates, and 1.9 fF between them) where the schematic had estimated 4 fF, and each pad 10.6 fF (Ca's bottom plate 6.8 fF of it) against 7 fF. Every row with a value is met, the noise figure at ss_hot with 0.27 dB to spare. The offset's mean is 3.43 to 4.17 mV across the corners, and its standard deviation 2.64 to 3.22 mV, after the shield of the bias input (below); the shunt and reset switches' charge, now split over four switches a side, adds no systematic part that the samples show. The sleep current rose twice: the routed netlist's 28 added cells leak (the run on commit aedd6a9, before the pin wiring, gave 253.8 nA at ss_hot and 899.5 nA at ff_hot), and the estimated 5 fF of wiring on the clock pin is charged at every edge in sleep, about 270 nA at 1.08 V and 330 nA at 1.32 V.
+The pad capacitance rose by about 12 fF and the gain and noise figure moved with it: each gate now carries 20.6 fF of drawn wiring (6.1 fF inside the core, 12.6 fF in the attenuator, 6.1 fF of it to the four segments' plates, and 1.9 fF between them) where the schematic had estimated 4 fF, and each pad 10.6 fF (Ca's bottom plate 6.8 fF of it) against 7 fF. Every row with a value is met, the noise figure at ss_hot with 0.27 dB to spare. The offset's magnitude averages 3.43 to 4.17 mV across the corners, with a standard deviation of 2.64 to 3.22 mV, after the shield of the bias input (below); the shunt and reset switches' charge, now split over four switches a side, adds no systematic part that the samples show. The sleep current rose twice: the routed netlist's 28 added cells leak (the run on commit aedd6a9, before the pin wiring, gave 253.8 nA at ss_hot and 899.5 nA at ff_hot), and the estimated 5 fF of wiring on the clock pin is charged at every edge in sleep, about 270 nA at 1.08 V and 330 nA at 1.32 V.
 
 Revision 4: CI time
 -------------------

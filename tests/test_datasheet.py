@@ -322,17 +322,16 @@ def test_bad_verdicts(config, tmp_path, text):
 @pytest.mark.parametrize("samples, mean", [([-2.0, 0.0, 2.0, 4.0, 6.0], 2.0), ([2.0, 0.0, -2.0, -4.0, -6.0], -2.0),
                                            ([6.0, 4.0, 2.0, 0.0, -2.0], 2.0)])
 def test_offset_spread(samples, mean):
-    spread = datasheet.offset_spread(samples, 25.0)
+    spread = datasheet.offset_spread(samples)
     assert spread.mean == pytest.approx(mean, abs=1e-12)
     assert spread.deviation == pytest.approx(math.sqrt(10.0), rel=1e-12)
     assert spread.worst == 6.0
-    assert spread.distance == pytest.approx(23.0 / math.sqrt(10.0), rel=1e-12)
 
 
 @pytest.mark.parametrize("samples", [[3.0], [2.0, 2.0, 2.0], []])
 def test_offset_spread_refuses_too_few_samples(samples):
     with pytest.raises(SheetError):
-        datasheet.offset_spread(samples, 25.0)
+        datasheet.offset_spread(samples)
 
 
 OFFSET_SIGNED = {"tt": [1.0, -9.0, 2.0], "slow": [0.5, 14.0, -3.0], "fast": [-6.0, -7.0, -8.0]}
@@ -363,10 +362,11 @@ def test_offset_table_known_answer(config, tmp_path):
     lines = datasheet.offset_table(rows["offset"], run, noise)
     # tt: mean -2, deviation sqrt(37); slow: mean 23/6, deviation sqrt(80.58333); fast: mean -7, deviation 1
     assert lines[2:] == [
-        "| tt | -2.000 | 6.083 | 9.000 | 70.00 | 1.000 | 3.78 | 3.73 |",
-        "| slow | 3.833 | 8.977 | 14.00 | 140.0 | 2.000 | 2.36 | 2.30 |",
-        "| fast | -7.000 | 1.000 | 8.000 | 35.00 | 0.5000 | 18.00 | 16.10 |",
+        "| tt | -2.000 | 6.083 | 9.000 | 70.00 | 1.000 |",
+        "| slow | 3.833 | 8.977 | 14.00 | 140.0 | 2.000 |",
+        "| fast | -7.000 | 1.000 | 8.000 | 35.00 | 0.5000 |",
     ]
+    assert all(line.count("|") == lines[0].count("|") for line in lines)
 
 
 def test_offset_that_disagrees_with_the_row_fails(config, tmp_path):

@@ -91,7 +91,7 @@ Min and max run over the row's corners, and the worst corner is named beside the
 | Wake, en to reset release, both gain settings | ≤ 3 | us | not run | not run | not run | 2.545 | 2.546 | 2.546 (ss_cold) | extracted core | met |
 | Whole channel, 7 MHz gain after ready | ≥ 20 | dB | not run | not run | not run | 22.03 (ff_hot) | 22.81 | 23.17 | extracted core | met |
 | Active power with the clock pin, tt | ≤ 48 | uW | not run | not run | not run | – | 45.21 | – | extracted core | met |
-| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | 105.1 | – | 565.3 (ff_hot) | 105.1 | – | 564.7 (ff_hot) | extracted core | missed, stretch |
+| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | not run | – | not run | 543.5 | – | 1202 (ff_hot) | extracted front end, routed sequencer | missed, stretch |
 | **Stability and margins** | | | | | | | | | | |
 | Phase margin, reset switches open | ≥ 45 | deg | 110.9 (ss_cold) | 113.6 | 118.3 | 110.9 (ss_cold) | 113.6 | 118.3 | schematic with the drawn wiring | met |
 | Phase margin, reset switches closed, worse shunt state | ≥ 45 | deg | 99.79 (ss_cold) | 104.8 | 105.7 | 99.79 (ss_cold) | 104.8 | 105.7 | schematic with the drawn wiring | met |
@@ -109,6 +109,8 @@ Min and max run over the row's corners, and the worst corner is named beside the
 | Model 7 MHz gain, high setting, tt | ≥ 20 | dB | not run | not run | not run | – | 22.77 | – | model against the extracted core | met |
 
 <!-- make datasheet: end of electrical -->
+
+The sleep row's sign-off figures come from signoff run signoff/lna.toml in .ci/run on commit 7467dac, on the channel as shipped, and the schematic run has no sleep figure of it.
 
 A high-gain wake spends the last 16 clocks of its reset with the shunt open, so the loop bench runs the reset loop in both shunt states, and the reset row takes the worse of the two. The line with the shunt open has no row of its own.
 
@@ -133,20 +135,20 @@ From signoff run signoff/lna.toml on commit abf3241.
 
 ### Offset across an array
 
-The offset row holds the worst of 30 mismatch samples at each corner to 25 mV. An array of thousands of channels reaches further into the tail of the distribution than 30 samples do, so the table below gives the signed mean and standard deviation of the same samples at each corner, and the number of standard deviations between the mean and the nearer of the two limits (plus and minus 25 mV). Thirty samples give the standard deviation to within about 13% (one standard error), so that number is a guide to the tail, not a yield.
+The offset row holds the worst of 30 mismatch samples at each corner to 25 mV. An array of thousands of channels reaches further into the tail of the distribution than 30 samples do, so the table below gives the signed mean and standard deviation of the same samples at each corner. Thirty samples give the standard deviation to within about 13% (one standard error). On the drawn front end's extraction, 300 samples at tt gave a mean of -0.18 mV and a standard deviation of 6.39 mV, with 18.5 mV at worst (signoff sim signoff/lna.toml reset --corner tt --samples 300 on commit 799ee43).
 
-The reset also freezes on the gates the noise that they carry when the switches open, and the mismatch samples do not contain it, because ngspice devices are silent in a transient. The reset_noise testbench estimates it with .noise, from the noise of the gate difference with the switches closed just before release, referred to the output in the receive state. ngspice has no periodic noise analysis, so these figures are an estimate from .noise. The last column adds the frozen noise to the mismatch as a power.
+The reset also freezes on the gates the noise that they carry when the switches open, and the mismatch samples do not contain it, because ngspice devices are silent in a transient. The reset_noise testbench estimates it with .noise, from the noise of the gate difference with the switches closed just before release, referred to the output in the receive state. ngspice has no periodic noise analysis, so these figures are an estimate from .noise.
 
 <!-- make datasheet: offset -->
 
 From signoff run signoff/lna.toml on commit abf3241 (offset samples, extracted core) and make reset-noise (signoff sim, reset_noise bench, extracted core) on commit abf3241 (reset noise).
 
-| Corner | Mean (mV) | Standard deviation (mV) | Worst sample (mV) | Reset noise, gates (uV rms) | Reset noise, output (mV rms) | Standard deviations to the limit | With the reset noise |
-|---|---|---|---|---|---|---|---|
-| tt | -1.337 | 5.845 | 12.58 | 159.4 | 2.707 | 4.05 | 3.67 |
-| ss_cold | -2.147 | 5.878 | 12.53 | 139.2 | 2.409 | 3.89 | 3.60 |
-| ss_hot | -1.880 | 5.159 | 11.43 | 163.0 | 2.651 | 4.48 | 3.99 |
-| ff_hot | -0.9295 | 5.498 | 12.18 | 176.8 | 2.847 | 4.38 | 3.89 |
+| Corner | Mean (mV) | Standard deviation (mV) | Worst sample (mV) | Reset noise, gates (uV rms) | Reset noise, output (mV rms) |
+|---|---|---|---|---|---|
+| tt | -1.337 | 5.845 | 12.58 | 159.4 | 2.707 |
+| ss_cold | -2.147 | 5.878 | 12.53 | 139.2 | 2.409 |
+| ss_hot | -1.880 | 5.159 | 11.43 | 163.0 | 2.651 |
+| ff_hot | -0.9295 | 5.498 | 12.18 | 176.8 | 2.847 |
 
 <!-- make datasheet: end of offset -->
 
@@ -267,7 +269,7 @@ clk must run at 50 MHz from the rise of en until ready rises. The wake takes 2 s
 
 <!-- make datasheet: clock -->
 
-In the sign-off run (signoff run signoff/lna.toml on commit abf3241) the wake took 2.55 us at most, and the clock pin drew 0.153 uW of the 45.2 uW active power at tt.
+In the sign-off run (signoff run signoff/lna.toml on commit abf3241) the wake took 2.55 us at most.
 
 <!-- make datasheet: end of clock -->
 
@@ -281,6 +283,6 @@ The sleep figures count vdd, the bias pin and the charge drawn at the clock pin,
 
 <!-- make datasheet: sleep -->
 
-In sleep with the clock running the channel drew 105 nA at ss_hot (clock pin 95 nA, bias pin 0.0367 nA) and 565 nA at ff_hot (clock pin 140 nA, bias pin 2.51 nA) (extracted core, signoff run signoff/lna.toml on commit abf3241).
+In sleep with the clock running the channel drew 543.5 nA at ss_hot (clock pin 531 nA, bias pin 0.0367 nA) and 1202 nA at ff_hot (clock pin 638 nA, bias pin 2.51 nA) (extracted front end, routed sequencer, signoff sim signoff/lna.toml sleep on commit 799ee43; signoff run signoff/lna.toml in .ci/run on commit 7467dac gave the same totals). The clock pin carries 5 fF of estimated wiring, which alone takes about 270 nA at 1.08 V and 330 nA at 1.32 V.
 
 <!-- make datasheet: end of sleep -->
