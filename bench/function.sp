@@ -10,8 +10,9 @@ function bench: whole channel from enable, 7 MHz gain after ready, and power
 
 Xdut vdd 0 in ref outp outn ibias clk rst_n en gain_lo ready lna
 
-* gain_lo pulse inside the window, which the latched setting must ignore
-Vgain_lo_src gain_lo_src 0 pwl(0 0 3.0u 0 {3.0u+t_edge} {vdd} 3.2u {vdd} {3.2u+t_edge} 0)
+* gain_lo pulse inside the window, which the latched setting must ignore; its edges are drawn in
+* five segments like those of bench/lna_inputs.inc
+Vgain_lo_src gain_lo_src 0 pwl(0 0 3.0u 0 {3.0u+0.2*t_edge} {0.2*vdd} {3.0u+0.4*t_edge} {0.4*vdd} {3.0u+0.6*t_edge} {0.6*vdd} {3.0u+0.8*t_edge} {0.8*vdd} {3.0u+t_edge} {vdd} 3.2u {vdd} {3.2u+0.2*t_edge} {0.8*vdd} {3.2u+0.4*t_edge} {0.6*vdd} {3.2u+0.6*t_edge} {0.4*vdd} {3.2u+0.8*t_edge} {0.2*vdd} {3.2u+t_edge} 0)
 
 * tone from 2.85 us, just after ready at 2.75 us, then one settling period and six measured
 * periods, which take in the gain_lo pulse. The slowest settling at the pad, the element's
