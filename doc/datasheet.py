@@ -346,6 +346,9 @@ def number(value):
 
 
 def short(value):
+    """Three significant figures for the text, in plain notation: 1201.8 reads 1202, not 1.2e+03."""
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
     return f"{value:.3g}"
 
 

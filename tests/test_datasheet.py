@@ -288,6 +288,13 @@ def test_status_text_refuses_other_verdicts(verdict):
         datasheet.status_text(verdict)
 
 
+@pytest.mark.parametrize("value, text", [
+    (1201.84, "1202"), (-1201.84, "-1202"), (543.52, "544"), (2.573, "2.57"), (0.705, "0.705"), (45.86, "45.9"),
+])
+def test_short_figures(value, text):
+    assert datasheet.short(value) == text
+
+
 def test_limit_text(config):
     corners, rows = config
     assert datasheet.limit_text(rows["gain"]) == "≥ 20"
