@@ -303,7 +303,13 @@ With the routed sequencer the ff_hot wake runs stopped on "timestep too small" a
 - reltol 2e-4 in place of 3e-4 did not take the clk_in case past its edge; a node tolerance of 10 uV in place of 1 uV did, in the same time, and so did abstol 1e-10 and gmin 1e-11 (slower). The whole-channel decks use vntol = 10 uV. At gain_lo 1 it moved ready_us, which there is the time the outputs enter their 10 mV band, from 2.552 to 2.571 us.
 - The clk_drive case stopped with that tolerance too. For commit 0a27cec the wake and function decks ran a stopped run once more from the start at reltol 1e-4 and vntol 1 uV; on a cut copy that rerun passed the edge, and in ``.ci/run`` on a clean clone of that commit (2877 s) the rerun of the ff_hot wake at gain_lo 0 ran to its end. signoff voided the run all the same, because the first attempt's "timestep too small" stays in its log, so the rerun bought nothing but time and was taken out again.
 
-The fragility is not cured: the ff_hot wake at gain_lo 0 still stops at clk_drive 0.635 us into the run, and the wake row stays unmeasured there until a setting is found that takes all twelve runs through on their first pass.
+With these changes the ff_hot wake at gain_lo 0 still stopped at clk_drive 0.635 us into the run, and the project's CI run of commit cce3971 ended with the lna configuration failing its spec group, where the clean clones here had ended open on that one run alone.
+
+A copy of that run cut at 0.66 us stopped at the same instant as the full run in 3 minutes, and so did eight variants of it, each a setting that should not matter: chgtol 1e-13, trtol 20, method=trap on the deck's options line, reltol 1e-3, vntol 1e-4, abstol 1e-11, reltol 1e-3 with abstol 1e-10, and reltol 1e-3 without the clock pin's 0 V source. Seven of the nine stopped, at 0.205 to 0.635 us: six 0.15 ns into a falling edge of the clock source and one 0.30 ns into the first rising edge after en. In the deck as run the accepted points were 0, 0.05 and 0.15 ns into the edge; the next step failed to converge, and so did every shorter one that ngspice tried, down to 2.5e-21 s. Two facts of ngspice 45, read in its source, make one such failure final: a failed step is retried from the last Newton iterate of the failed attempt, and the kit's MOS model, compiled for OSDI, is evaluated at that iterate, where ngspice's built-in models take voltages predicted from the accepted points. KLU in place of Sparse left the chgtol and trtol variants stopping at the same instants.
+
+Fix: the bench never lets one step span a whole edge. The clock is five pulse sources in series, each a fifth of the swing and a fifth of the edge, each a fifth of an edge later than the one below it, and the rst_n, en and gain_lo ramps are drawn in five segments (``bench/lna_inputs.inc``, ``bench/function.sp``). The waveform is the same 0.5 ns ramp (the stacked clock is within 1.2 pV of the single pulse source over the 3.85 us of a wake run), but every fifth of an edge is a breakpoint, after which ngspice restarts at a tenth of the segment. All nine variants of the cut copy then reached 0.66 us, in 119 to 226 s against 129 and 187 s for the two that had completed before (eight runs side by side in each set). The eight that record the clock pin show 33 clock rises 20.000 ns apart, and bias_en rising at 0.246 us, as in a deck of the routed sequencer alone with the single pulse source. The full ff_hot wake bench on the tree of commit ed0292c (``signoff sim signoff/lna.toml wake --corner ff_hot``) then completed at both settings: 2.575 us at gain_lo 0, the run that had stopped at 0.635 us, and 2.546 us at gain_lo 1.
+
+A first cut drew the clock as one PWL source repeated with ``r=``. In a deck of the routed sequencer alone at ff_hot the clock pin rose 0.3 ns early at 1.205 us, at one of the points where the repeated pattern starts again, an extra clock edge, and the sequencer released rst 2.646 us into the run against 2.746 us from the pulse source; the ff_hot wake runs on it released 9 clocks early at gain_lo 0 and 19 clocks late at gain_lo 1. The stacked pulse sources have no such seam.
 
 Revision 4: what moved against revision 3
 -----------------------------------------
