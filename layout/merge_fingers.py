@@ -3,6 +3,7 @@
 Run as: python3 layout/merge_fingers.py MAGIC.spice SCHEMATIC.spice OUTPUT.spice [CELL]
 """
 
+import math
 import re
 import sys
 from collections import OrderedDict
@@ -197,8 +198,10 @@ def lumped(lines, quiet, ground, wired):
             kept.append(line)
             continue
         for net in (first, second):
-            per_net[net] = per_net.get(net, 0.0) + value(words[3])
-    return kept + [f"C0 {net} {ground} {total:.6g}" for net, total in per_net.items()]
+            per_net.setdefault(net, []).append(value(words[3]))
+    # fsum is exact before its one rounding, so the total does not hang on the order in which
+    # Magic wrote the couplings, and every build of a layout prints the same figure
+    return kept + [f"C0 {net} {ground} {math.fsum(parts):.6g}" for net, parts in per_net.items()]
 
 
 def write(magic_path, schematic_path, output_path, cell="core"):

@@ -138,3 +138,22 @@ def test_sequencer_couplings_go_to_ground_on_both_nets(tmp_path):
     assert capacitors[("a_1#", "vdd")] == pytest.approx(0.75e-15)
     # the floating fill piece a_9# touches no device and is left out
     assert not [nets for nets in capacitors if "a_9#" in nets]
+
+
+def test_lumped_total_does_not_hang_on_the_coupling_order(tmp_path):
+    # a_1# sums 0.5f, 0.25f and these four; added one at a time in these two orders, the
+    # totals print as 2.81539e-15 and 2.81538e-15
+    base = (CASES / "merge_sequencer_magic.spice").read_text()
+    couplings = [("clk", "0.626243f"), ("en", "0.163172f"), ("ready", "1.203528f"), ("clk", "0.072442f")]
+    outputs = []
+    for order in ((0, 1, 2, 3), (0, 3, 2, 1)):
+        extra = "".join(f"C{5 + i} a_1# {couplings[k][0]} {couplings[k][1]}\n" for i, k in enumerate(order))
+        case = tmp_path / f"magic{len(outputs)}.spice"
+        case.write_text(base.replace(".ends\n", extra + ".ends\n"))
+        output = tmp_path / f"sequencer{len(outputs)}.spice"
+        merge_fingers.write(case, CASES / "merge_sequencer_schematic.spice", output, "sequencer")
+        outputs.append(output.read_text())
+    assert outputs[0] == outputs[1]
+    grounded = [line for line in outputs[0].splitlines() if line.startswith("C") and "a_1#" in line and "vss" in line]
+    assert len(grounded) == 1
+    assert merge_fingers.value(grounded[0].split()[3]) == pytest.approx(2.815385e-15, rel=1e-6)
