@@ -248,6 +248,8 @@ Revision 3: extraction order
 
 Two builds of the same core gave netlists with the same devices and capacitors, but Magic wrote the coupling capacitors in another order, and each with its two nets in another order. ngspice's time steps depend on the order of the elements, and the whole-channel runs sit close to the edge that the notes above describe, so the ff_hot function run of one clean clone (commit dc367af) stopped with a time step too small at bias_ref, 2.505 us into the wake, while the same run of an earlier clone (commit 9c22275) had completed. ``layout/merge_fingers.py`` now writes each capacitor with its nets in name order, sorts the capacitors and numbers them afresh, so every build of a layout gives the same netlist, byte for byte. All twelve whole-channel runs completed on it in ``.ci/run`` on a clean clone of commit abf3241. The fragility at clock edges is not cured by this, only made repeatable, so a change of layout or netlist can meet it again.
 
+The routed sequencer's extraction, whose couplings are lumped to ground, still differed between builds: two clean builds gave one capacitor as 1.00615e-14 and 1.00616e-14 F, because each net's total was summed in the order that Magic wrote its couplings. The totals are now summed with ``math.fsum``, which rounds once, so the order does not move them (a test sums the same couplings in two orders that had printed 2.81539e-15 and 2.81538e-15). The fragility at clock edges itself is met in Revision 4: whole-channel runs stopping at clock edges.
+
 Sequencer die size
 ------------------
 
