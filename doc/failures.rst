@@ -309,7 +309,7 @@ With these changes the ff_hot wake at gain_lo 0 still stopped at clk_drive 0.635
 
 A copy of that run cut at 0.66 us stopped at the same instant as the full run in 3 minutes, and so did eight variants of it, each a setting that should not matter: chgtol 1e-13, trtol 20, method=trap on the deck's options line, reltol 1e-3, vntol 1e-4, abstol 1e-11, reltol 1e-3 with abstol 1e-10, and reltol 1e-3 without the clock pin's 0 V source. Seven of the nine stopped, at 0.205 to 0.635 us: six 0.15 ns into a falling edge of the clock source and one 0.30 ns into the first rising edge after en. In the deck as run the accepted points were 0, 0.05 and 0.15 ns into the edge; the next step failed to converge, and so did every shorter one that ngspice tried, down to 2.5e-21 s. Two facts of ngspice 45, read in its source, make one such failure final: a failed step is retried from the last Newton iterate of the failed attempt, and the kit's MOS model, compiled for OSDI, is evaluated at that iterate, where ngspice's built-in models take voltages predicted from the accepted points. KLU in place of Sparse left the chgtol and trtol variants stopping at the same instants.
 
-Fix: the bench never lets one step span a whole edge. The clock is five pulse sources in series, each a fifth of the swing and a fifth of the edge, each a fifth of an edge later than the one below it, and the rst_n, en and gain_lo ramps are drawn in five segments (``bench/lna_inputs.inc``, ``bench/function.sp``). The waveform is the same 0.5 ns ramp (the stacked clock is within 1.2 pV of the single pulse source over the 3.85 us of a wake run), but every fifth of an edge is a breakpoint, after which ngspice restarts at a tenth of the segment. All nine variants of the cut copy then reached 0.66 us, in 119 to 226 s against 129 and 187 s for the two that had completed before (eight runs side by side in each set). The eight that record the clock pin show 33 clock rises 20.000 ns apart, and bias_en rising at 0.246 us, as in a deck of the routed sequencer alone with the single pulse source. The full ff_hot wake bench on the tree of commit ed0292c (``signoff sim signoff/lna.toml wake --corner ff_hot``) then completed at both settings: 2.575 us at gain_lo 0, the run that had stopped at 0.635 us, and 2.546 us at gain_lo 1.
+Fix: the bench never lets one step span a whole edge. The clock is five pulse sources in series, each a fifth of the swing and a fifth of the edge, each a fifth of an edge later than the one below it, and the rst_n, en and gain_lo ramps are drawn in five segments (``bench/lna_inputs.inc``, ``bench/function.sp``). The waveform is the same 0.5 ns ramp (the stacked clock is within 1.2 pV of the single pulse source over the 3.85 us of a wake run), but every fifth of an edge is a breakpoint, after which ngspice restarts at a tenth of the segment. All nine variants of the cut copy then reached 0.66 us, in 119 to 226 s against 129 and 187 s for the two that had completed before (eight runs side by side in each set). The eight that record the clock pin show 33 clock rises 20.000 ns apart, and bias_en rising at 0.246 us, as in a deck of the routed sequencer alone with the single pulse source. The full ff_hot wake bench on the tree of commit ed0292c (``signoff sim signoff/lna.toml wake --corner ff_hot``) then completed at both settings: 2.575 us at gain_lo 0, the run that had stopped at 0.635 us, and 2.546 us at gain_lo 1. In ``.ci/run`` on a clean clone of commit 86636b9 (2152 s) all twelve whole-channel runs completed on their first pass, and signoff/lna.toml signed off with SIGNOFF PASS: wake 2.575 us at most (ff_hot, gain_lo 0), function gain 21.88 dB at least (ff_hot), active power 45.84 uW at tt. Each whole-channel run took 1615 to 1852 s, twelve at a time on the 8 cores, against 1340 to 1432 s on commit 7467dac. The sleep deck, which shares the bench's sources, moved from 543.5 to 559.2 nA at ss_hot and from 1202 to 1228 nA at ff_hot, most of it at the clock pin (531 to 546 nA and 638 to 648 nA): the waveform is the same, so this is the integration of the clock pin's charge with the shorter steps across each edge.
 
 A first cut drew the clock as one PWL source repeated with ``r=``. In a deck of the routed sequencer alone at ff_hot the clock pin rose 0.3 ns early at 1.205 us, at one of the points where the repeated pattern starts again, an extra clock edge, and the sequencer released rst 2.646 us into the run against 2.746 us from the pulse source; the ff_hot wake runs on it released 9 clocks early at gain_lo 0 and 19 clocks late at gain_lo 1. The stacked pulse sources have no such seam.
 
@@ -382,7 +382,7 @@ Revision 4: CI time
 
 One wake run at tt was timed on the routed sequencer before the full run: 1249 s on signoff's extraction of the routed GDS, and 1271 s on the project's own with the couplings lumped, against 595 s for the synthesized netlist on the same machine (above). The twelve whole-channel runs then need about 12 x 1300 = 15,600 CPU-seconds, 1,950 s on 8 cores if nothing else ran, against about 12 x 550 = 6,600 CPU-seconds in revision 3. The rest of ``signoff run signoff/lna.toml`` (ac, noise, thd, 120 reset and 40 drift samples, loop, headroom, model, sleep, the faults) and the five block configurations, which ``make signoff`` runs beside it, share the cores with them, and the build (flow, layouts, extractions) runs before any of them.
 
-``.ci/run`` on a clean clone of commit aedd6a9 took 2180 s, of e50192d 2217 s and of 7467dac 1690 s on 8 cores, each with one whole-channel run void (Revision 4: whole-channel runs stopping at clock edges). On 7467dac the eleven complete whole-channel runs took 1340 to 1432 s each, twelve at a time on the 8 cores. A run of commit 0a27cec, whose decks ran a stopped run once more at reltol 1e-4, took 2877 s, and signoff voided the rerun run all the same (Revision 4: whole-channel runs stopping at clock edges).
+``.ci/run`` on a clean clone of commit aedd6a9 took 2180 s, of e50192d 2217 s and of 7467dac 1690 s on 8 cores, each with one whole-channel run void (Revision 4: whole-channel runs stopping at clock edges). On 7467dac the eleven complete whole-channel runs took 1340 to 1432 s each, twelve at a time on the 8 cores. A run of commit 0a27cec, whose decks ran a stopped run once more at reltol 1e-4, took 2877 s, and signoff voided the rerun run all the same (Revision 4: whole-channel runs stopping at clock edges). With every edge broken into fifths, ``.ci/run`` on a clean clone of commit 86636b9 took 2152 s with all twelve whole-channel runs complete, each 1615 to 1852 s.
 
 Levers tried, with what each gave:
 

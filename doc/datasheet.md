@@ -91,7 +91,7 @@ Min and max run over the row's corners, and the worst corner is named beside the
 | Wake, en to reset release, both gain settings | ≤ 3 | us | not run | not run | not run | 2.545 | 2.546 | 2.546 (ss_cold) | extracted core | met |
 | Whole channel, 7 MHz gain after ready | ≥ 20 | dB | not run | not run | not run | 22.03 (ff_hot) | 22.81 | 23.17 | extracted core | met |
 | Active power with the clock pin, tt | ≤ 48 | uW | not run | not run | not run | – | 45.21 | – | extracted core | met |
-| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | not run | – | not run | 543.5 | – | 1202 (ff_hot) | extracted front end, routed sequencer | missed, stretch |
+| Sleep current at 70 C, clock running | ≤ 100 (stretch) | nA | not run | – | not run | 559.2 | – | 1228 (ff_hot) | extracted front end, routed sequencer | missed, stretch |
 | **Stability and margins** | | | | | | | | | | |
 | Phase margin, reset switches open | ≥ 45 | deg | 110.9 (ss_cold) | 113.6 | 118.3 | 110.9 (ss_cold) | 113.6 | 118.3 | schematic with the drawn wiring | met |
 | Phase margin, reset switches closed, worse shunt state | ≥ 45 | deg | 99.79 (ss_cold) | 104.8 | 105.7 | 99.79 (ss_cold) | 104.8 | 105.7 | schematic with the drawn wiring | met |
@@ -110,7 +110,7 @@ Min and max run over the row's corners, and the worst corner is named beside the
 
 <!-- make datasheet: end of electrical -->
 
-The sleep row's sign-off figures come from signoff run signoff/lna.toml in .ci/run on commit 7467dac, on the channel as shipped, and the schematic run has no sleep figure of it.
+The sleep row's sign-off figures come from signoff run signoff/lna.toml in .ci/run on commit 86636b9, on the channel as shipped, and the schematic run has no sleep figure of it.
 
 A high-gain wake spends the last 16 clocks of its reset with the shunt open, so the loop bench runs the reset loop in both shunt states, and the reset row takes the worse of the two. The line with the shunt open has no row of its own.
 
@@ -283,6 +283,6 @@ The sleep figures count vdd, the bias pin and the charge drawn at the clock pin,
 
 <!-- make datasheet: sleep -->
 
-In sleep with the clock running the channel drew 543.5 nA at ss_hot (clock pin 531 nA, bias pin 0.0367 nA) and 1202 nA at ff_hot (clock pin 638 nA, bias pin 2.51 nA) (extracted front end, routed sequencer, signoff sim signoff/lna.toml sleep on commit 799ee43; signoff run signoff/lna.toml in .ci/run on commit 7467dac gave the same totals). The clock pin carries 5 fF of estimated wiring, which alone takes about 270 nA at 1.08 V and 330 nA at 1.32 V.
+In sleep with the clock running the channel drew 559.2 nA at ss_hot (clock pin 546 nA, bias pin 0.0367 nA) and 1228 nA at ff_hot (clock pin 648 nA, bias pin 2.51 nA) (extracted front end, routed sequencer, signoff run signoff/lna.toml in .ci/run on commit 86636b9). The clock pin carries 5 fF of estimated wiring, which alone takes about 270 nA at 1.08 V and 330 nA at 1.32 V.
 
 <!-- make datasheet: end of sleep -->
