@@ -346,7 +346,8 @@ def number(value):
 
 
 def short(value):
-    """Three significant figures for the text, in plain notation: 1201.8 reads 1202, not 1.2e+03."""
+    """A figure for the text in plain notation: three significant figures below 1000, whole
+    numbers from 1000 up (1201.8 reads 1202, not 1.2e+03)."""
     if abs(value) >= 1000:
         return f"{value:.0f}"
     return f"{value:.3g}"
